@@ -1,0 +1,91 @@
+* ------------------------------------------------------------------------------
+* loupe_csa.spice
+* Folded-cascode charge amplifier with Krummenacher reset
+* ------------------------------------------------------------------------------
+* The bias block sinks 200 nA from ib. The output rests at ref, which shaper1
+* takes as its reference input. Positive input charge moves out down by Q / Cf.
+* The feedback network hangs on fb, which the channel ties to out; the loop
+* stability bench breaks the loop there.
+
+.subckt loupe_csa vdd vss in out fb ref ib
+
+* ---------------------------------------------------------------- bias mirrors
+xmpd  ib   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 200 nA into the fold-sink reference
+xmp1  nd   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnd  nd   nd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 100 nA into the cascode and reference stacks
+xmp2  cn   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp3  ref  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn4  cp   ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 25 nA into the Krummenacher tail diode, 4 nA in the tail
+xmp5  kd   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkd  kd   kd   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Tail gate decoupled, 0.5 pF against the diode's 1.5 MOhm
+xmkdc vss  kd   vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ---------------------------------------------------------------- sink gate filter
+* The fold sink copies its reference current 17.5 times over, noise included,
+* so its gate is low-passed at about 30 kHz: eight long low-threshold triode
+* devices (about 3 MOhm, low threshold so that they stay on at ss and 0 C)
+* into 2 pF of gate oxide
+xmf1  nd vdd nf1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf2  nf1 vdd nf2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf3  nf2 vdd nf3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf4  nf3 vdd nf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf5  nf4 vdd nf5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf6  nf5 vdd nf6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf7  nf6 vdd nf7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf8  nf7 vdd ndf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfc  vss  ndf  vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+
+* ---------------------------------------------------------------- cascode gates
+* A standard and a low-threshold diode put the fold node near 0.5 V, above the sink's Vdsat
+xmc1  cn   cn   cn2 cn2 sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmc2  cn2  cn2  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A long diode sets vcp so the output source keeps about 0.2 V
+xmc3  cp   cp   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- reference
+* Output level, filtered below the shaping band because its noise adds at shaper1
+xmr1  ref  ref  rf2 rf2 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2  rf2  rf2  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrc  vss  ref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ---------------------------------------------------------------- amplifier
+* Input device in weak inversion at 3 uA, gate area near the sensor capacitance
+xmin  fold in   vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.35 pd=29.2 ps=36.5
+* Fold sink 3.5 uA, long and strong so its noise stays under the input device's
+xmsk  fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=8 nf=1 ad=2.54 as=2.54 pd=18.1 ps=18.1
+xmcn  out  cn   fold vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp  out  cp   src vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Output branch 0.5 uA
+xmsrc src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* ---------------------------------------------------------------- feedback
+* Cf 5.4 fF MIM, 30 uV/e- at the output
+xcf   in   fb   sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+* Krummenacher pair, small so that the output node stays light. Rf = 2 / gm,
+* about 37 MOhm with a 4 nA tail, so Rf Cf = 200 ns: the long CR raises the
+* CR-RC2 peak factor to 0.4 at 250 ns peaking
+xmk1  kp   fb   kt   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmk2  in   ref  kt   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkt  kt   kd   ktm  vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmku  ktm  kd   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Leakage path: the out side current is sourced back into in through a 5 us
+* low-pass (diode impedance and xmkc), so the leakage leaves the pair balanced
+* and the pulse sees only the pair
+xmk3  kp   kp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmk4  in   kp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The low-pass capacitor goes to vdd, so that kp starts at vdd on power-up and
+* xmk4 is off. Referred to ground, kp would start low, xmk4 would flood the
+* input and the amplifier would sit at its low rail for tens of microseconds.
+xmkc  kp   vdd  kp   vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* ---------------------------------------------------------------- wire
+cw1 in   0 5f
+cw2 out  0 3f
+cw3 fold 0 3f
+cw4 ref  0 2f
+
+.ends loupe_csa

@@ -1,0 +1,60 @@
+* ----------------------------------------------------------------------------
+* loupe_disc.spice
+* Discriminator, OTA into current comparator
+* ----------------------------------------------------------------------------
+
+.subckt loupe_disc vdd vss inp inn cal ib hit
+
+* bias
+xbias    ib      ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=4     l=4     nf=2    ad=1.16   as=1.16   pd=9.16   ps=9.16
+xbiasn   nbias   ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4             ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnbias   nbias   nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=2     l=4             ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ota
+* The lvt loads keep the input pair out of triode at 1.35 V common mode, ss, 0 C.
+xtail    tail    nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=6     l=4     nf=3    ad=1.74   as=1.74   pd=13.74  ps=13.74
+xinp     loadp   inp     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=1             ad=1.74   as=1.74   pd=12.58  ps=12.58
+xinn     loadn   inn     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=1             ad=1.74   as=1.74   pd=12.58  ps=12.58
+xloadp   loadp   loadp   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
+xloadn   loadn   loadn   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
+xoutp    mirror  loadp   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
+xoutn    sum     loadn   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmirror  mirror  mirror  vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsink    sum     mirror  vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* current comparator
+* The followers on sum close a loop around xamp, so sum moves less than 0.1 V
+* while gate crosses the dead band between the two follower thresholds.
+xamp     gate    sum     vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1             ad=0.122  as=0.122  pd=1.42   ps=1.42
+xampload gate    nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=4     l=4     nf=2    ad=1.16   as=1.16   pd=9.16   ps=9.16
+xsrcn    vdd     gate    sum     vss     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15          ad=0.122  as=0.122  pd=1.42   ps=1.42
+xsrcp    vss     gate    sum     sum     sky130_fd_pr__pfet_01v8      w=0.42  l=0.6           ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* output
+* Gate rests between 0 and 0.45 V while idle. The stacked NMOS pair keeps the
+* output stage from drawing current there at ff, 70 C.
+xdet     hitb    gate    vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1             ad=0.122  as=0.122  pd=1.42   ps=1.42
+xdetn1   hitb    gate    detmid  vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.5           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xdetn2   detmid  gate    vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.5           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xinvp    hit     hitb    vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.84  l=0.15          ad=0.244  as=0.244  pd=2.26   ps=2.26
+xinvn    hit     hitb    vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15          ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* hysteresis
+* A fraction of a nA, sunk from sum while hit is high and cal is low, gives about
+* 0.2 mV at the input. Ten long devices in series set the small current.
+xcalp    calb    cal     vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.5           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xcaln    calb    cal     vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.5           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhyson   sum     hit     hys1    vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15          ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhyscal  hys1    calb    hys2    vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15          ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys0    hys2    nbias   hys3    vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys1    hys3    nbias   hys4    vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys2    hys4    nbias   hys5    vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys3    hys5    nbias   hys6    vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys4    hys6    nbias   hys7    vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys5    hys7    nbias   hys8    vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys6    hys8    nbias   hys9    vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys7    hys9    nbias   hys10   vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys8    hys10   nbias   hys11   vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+xhys9    hys11   nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+.ends loupe_disc

@@ -1,0 +1,44 @@
+* ------------------------------------------------------------------------------
+* loupe_shaper1.spice
+* First shaper stage, weak-inversion pair with diode stacks
+* ------------------------------------------------------------------------------
+* Gain is set by two PMOS load diodes against one NMOS input device per side,
+* -2 n_p / n_n, about -2.8 here because the kit's PMOS slope factor is near 2
+* and the NMOS one near 1.45. The output nodes carry the first integrating pole,
+* tau = 2 n_p Ut / I * C. The bias block sinks 50 nA from ib.
+
+.subckt loupe_shaper1 vdd vss in ref ib outp outn
+
+* ---------------------------------------------------------------- bias
+xmpd  ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpm1 nb   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpm2 nb   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd  nb   nb   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt   tail nb   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- pair
+* Low-threshold NMOS in weak inversion at 25 nA. In falling with a positive
+* charge turns xma off, so outp (its drain) rises.
+xma   outp in   tail vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmb   outn ref  tail vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* ---------------------------------------------------------------- loads
+* Each diode in its own n-well with the bulk on its source, so the stack
+* needs no body effect headroom
+xlp1  lp1  lp1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp2  outp outp lp1  lp1  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln1  ln1  ln1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln2  outn outn ln1  ln1  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- integration
+* Gate-oxide capacitors, inverted at the 1.1 V output level. Oxide spreads less
+* over corners than MIM, which keeps the peaking time inside its window.
+xcp   vss  outp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcn   vss  outn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* ---------------------------------------------------------------- wire
+cw1 outp 0 3f
+cw2 outn 0 3f
+cw3 tail 0 2f
+
+.ends loupe_shaper1
