@@ -39,8 +39,9 @@ xinj   in step loupe_inject
 vstep  step   0     pwl 0 0 90u 0 90.001u 56.55m 100u 56.55m 100.001u 70.69m
 
 * ---------------------------------------------------------------- gain monitor
-* Same channel at code 64 with hits enabled after 16 us. Its vt2 steps by
-* dvcal from 12 to 16 us while its inputs are still held on the lines.
+* Same channel at code 64, held in reset (cal = 1) until 8 us and with hits
+* enabled after 16 us. Its vt2 steps by dvcal from 12 to 15.5 us while its
+* inputs are still held on the lines.
 vmt1   mt1s   0     0.8
 rmt1   mt1s   mt1   1k
 cmt1   mt1    0     1p
@@ -49,7 +50,8 @@ rmt2   mt2s   mt2   1k
 cmt2   mt2    0     1p
 vmhit  mhits  0     pwl 0 0 16u 0 16.001u {vdd}
 rmhit  mhits  mhiten 1k
-rmcal  mcal   0     1k
+vmcal  mcals  0     pwl 0 0 1u {vdd} 8u {vdd} 8.001u 0
+rmcal  mcals  mcal  1k
 rmc0   mc0    0     1k
 rmc1   mc1    0     1k
 rmc2   mc2    0     1k

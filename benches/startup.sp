@@ -65,7 +65,9 @@ meas tran t_ref when v(xch.xbias.na) = $&ref_level rise = last
 let delay = t_ref - t_supply
 set slow_ramp = "$&delay"
 
-let startup_us = 1e6 * ($fast_ramp * ($fast_ramp ge $slow_ramp) + $slow_ramp * ($slow_ramp gt $fast_ramp))
+* A reference that has settled before the supply is valid counts as zero
+let worst = $fast_ramp * ($fast_ramp ge $slow_ramp) + $slow_ramp * ($slow_ramp gt $fast_ramp)
+let startup_us = 1e6 * worst * (worst gt 0)
 print startup_us
 .endc
 .end

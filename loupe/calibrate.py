@@ -57,11 +57,14 @@ def first_edge(time, signal, level, after=-np.inf):
 
 def calibration_figures(time, clock, reset_n, done, hit, level, pulse_600, pulse_150,
                         max_cycles=128):
-    """Count the clock cycles from reset release to done, and the hits after done.
+    """Count the clock cycles from reset release to done, and the hits.
 
     A cycle is a rising clock edge after the release, up to and including the
-    one that raised done. Every hit edge from done onward is counted: those in
-    the two pulse windows as that pulse's hits, any other as a stray hit.
+    one that raised done. Every hit edge after the release is counted: those in
+    the two pulse windows as that pulse's hits, any other as a stray hit, and
+    so is a hit still high at the end. Hits are masked until done, so an edge
+    during calibration is an error too; counting from the release also keeps
+    an edge that the and gate passes a few picoseconds before done's buffer.
     Errors count the failed steps: no release, no done, too many cycles, not
     exactly one hit for 600 e-, any hit for 150 e-, and each stray hit.
     """
@@ -77,7 +80,7 @@ def calibration_figures(time, clock, reset_n, done, hit, level, pulse_600, pulse
     cycles = int(np.count_nonzero((clock_edges > release) & (clock_edges <= done_time)))
 
     hits = rising_edges(time, hit, level)
-    hits = hits[hits >= done_time]
+    hits = hits[hits > release]
     hits_600 = sum(pulse_600.holds(edge) for edge in hits)
     hits_150 = sum(pulse_150.holds(edge) for edge in hits)
     stray = hits.size - hits_600 - hits_150

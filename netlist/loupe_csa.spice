@@ -5,9 +5,12 @@
 * The bias block sinks 200 nA from ib. The output rests at ref, which shaper1
 * takes as its reference input. Positive input charge moves out down by Q / Cf.
 * The feedback network hangs on fb, which the channel ties to out; the loop
-* stability bench breaks the loop there.
+* stability bench breaks the loop there. While rst = 1 (during calibration) a
+* switch ties in to out, because the supply ramp couples in far from its
+* operating point and the 4 nA Krummenacher tail alone needs 15 us to pull
+* it back.
 
-.subckt loupe_csa vdd vss in out fb ref ib
+.subckt loupe_csa vdd vss in out fb ref ib rst
 
 * ---------------------------------------------------------------- bias mirrors
 xmpd  ib   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,9 +29,9 @@ xmkdc vss  kd   vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=
 
 * ---------------------------------------------------------------- sink gate filter
 * The fold sink copies its reference current 17.5 times over, noise included,
-* so its gate is low-passed at about 30 kHz: eight long low-threshold triode
+* so its gate is low-passed at about 80 kHz: eight long low-threshold triode
 * devices (about 3 MOhm, low threshold so that they stay on at ss and 0 C)
-* into 2 pF of gate oxide
+* into 0.7 pF of gate oxide. A lower corner would slow the settling after reset.
 xmf1  nd vdd nf1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmf2  nf1 vdd nf2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmf3  nf2 vdd nf3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -37,7 +40,7 @@ xmf5  nf4 vdd nf5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.
 xmf6  nf5 vdd nf6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmf7  nf6 vdd nf7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmf8  nf7 vdd ndf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfc  vss  ndf  vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xmfc  vss  ndf  vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * ---------------------------------------------------------------- cascode gates
 * A standard and a low-threshold diode put the fold node near 0.5 V, above the sink's Vdsat
@@ -73,14 +76,20 @@ xmk2  in   ref  kt   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12
 xmkt  kt   kd   ktm  vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmku  ktm  kd   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Leakage path: the out side current is sourced back into in through a 5 us
-* low-pass (diode impedance and xmkc), so the leakage leaves the pair balanced
+* low-pass of 2 us (diode impedance and xmkc), so the leakage leaves the pair balanced
 * and the pulse sees only the pair
 xmk3  kp   kp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmk4  in   kp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The low-pass capacitor goes to vdd, so that kp starts at vdd on power-up and
 * xmk4 is off. Referred to ground, kp would start low, xmk4 would flood the
 * input and the amplifier would sit at its low rail for tens of microseconds.
-xmkc  kp   vdd  kp   vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmkc  kp   vdd  kp   vss sky130_fd_pr__nfet_01v8 w=3 l=3.5 nf=1 ad=0.87 as=0.87 pd=7.58 ps=7.58
+
+* ---------------------------------------------------------------- reset switch
+xrsn  in   rst  out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsp  in   rstb out  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrip  rstb rst  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrin  rstb rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- wire
 cw1 in   0 5f

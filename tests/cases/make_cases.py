@@ -29,6 +29,9 @@ LINEARITY_CHARGES    = [800, 1600, 2400, 3200, 4000]
 LINEARITY_GAIN       = 30e-6       # V per electron
 LINEARITY_DEVIATIONS = [0.6e-3, -1.2e-3, 0.6e-3, 0.0, 0.0]
 
+CALIBRATION = dict(period=500e-9, release=21.25e-6, cycles=121, hits=[(90.3e-6, 90.5e-6)],
+                   length=110e-6, step=25e-9, vdd=1.8, edge=1e-9)
+
 SCURVE_CHARGE    = dict(threshold=400.0, width=25.0, trials=1000)
 SCURVE_THRESHOLD = dict(threshold=52.0, width=3.1, trials=200, seed=20240611)
 
@@ -53,6 +56,29 @@ def uneven_time(length, step):
 
 def cdf(z):
     return 0.5 * (1 + np.vectorize(math.erf)(z / math.sqrt(2)))
+
+
+def logic(time, edges, vdd, edge):
+    """A logic level that toggles at each of the given times, starting low, with ramps."""
+    level = np.zeros_like(time)
+    for index, start in enumerate(edges):
+        ramp = np.clip((time - start) / edge, 0, 1)
+        level = level + (ramp if index % 2 == 0 else -ramp)
+    return vdd * level
+
+
+def calibration_record():
+    """Clock, reset, done and hit of a calibration that takes exactly CALIBRATION's cycles."""
+    period, release = CALIBRATION["period"], CALIBRATION["release"]
+    time = np.arange(0, CALIBRATION["length"], CALIBRATION["step"])
+    clock_edges = [start for cycle in range(int(CALIBRATION["length"] / period))
+                   for start in (cycle * period, cycle * period + period / 2)]
+    first_edge = math.ceil(release / period) * period
+    done = first_edge + (CALIBRATION["cycles"] - 1) * period + 2e-9
+    hit_edges = [edge for window in CALIBRATION["hits"] for edge in window]
+    vdd, edge = CALIBRATION["vdd"], CALIBRATION["edge"]
+    return time, [logic(time, clock_edges, vdd, edge), logic(time, [release], vdd, edge),
+                  logic(time, [done], vdd, edge), logic(time, hit_edges, vdd, edge)]
 
 
 # --- Writing ----------------------------------------------------------------
@@ -165,6 +191,13 @@ def make(folder: Path):
     mixed = pair_rows(time, value, value)
     mixed[3][2] += 1e-12
     write(folder / "mixed_scale.txt", ["time", "v(a)", "time", "v(b)"], mixed)
+
+    logic_time, levels = calibration_record()
+    names = ["time", "v(clk)", "v(rst_n)", "v(done)", "v(hit)"]
+    logic_rows = np.column_stack([logic_time, *levels])
+    half = logic_rows.shape[0] // 2
+    write(folder / "calibration.txt", names, logic_rows)
+    write(folder / "calibration_truncated.txt", names, logic_rows[:half], tail=fields(logic_rows[half])[:20])
 
     write(folder / "header_only.txt", header, [])
     write(folder / "comment_only.txt", None, [])
