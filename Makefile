@@ -1,18 +1,21 @@
-# ============================================================================
-# Makefile                 Build rules for LOUPE simulation models
-# ============================================================================
+# ------------------------------------------------------------------------------
+# Makefile
+# Build, test and sign-off targets of LOUPE
+# ------------------------------------------------------------------------------
 
+PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build/rtl
 
 RTL_SOURCES := rtl/loupe_ctrl_cosim.sv rtl/loupe_ctrl.sv
 
-.PHONY: rtl clean
+.PHONY: setup rtl test calibrate signoff clean
 
-# ----------------------------------------------------------------------------
-# Controller image for d_cosim
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- set-up
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
+# ---------------------------------------------------------------- controller image for d_cosim
 rtl: $(BUILD)/loupe_ctrl_cosim.vvp
 
 $(BUILD)/loupe_ctrl_cosim.vvp: $(RTL_SOURCES) | $(BUILD)
@@ -21,5 +24,17 @@ $(BUILD)/loupe_ctrl_cosim.vvp: $(RTL_SOURCES) | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# ---------------------------------------------------------------- tests
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- main job
+# Power-up, calibration and the 600 e- and 150 e- pulses at the typical corner
+calibrate: setup rtl
+	signoff sim signoff/loupe.toml calibrate --corner tt
+
+signoff: setup rtl
+	signoff run signoff/loupe.toml
+
 clean:
-	rm -rf build/rtl
+	rm -rf build

@@ -13,7 +13,7 @@ vhv    hv   0   5
 
 * ---------------------------------------------------------------- blocks
 xbias  vdd 0 ib_csa ib_sh1 ib_sh2 ib_trim ib_disc loupe_bias
-xcsa   vdd 0 in out fb ref ib_csa loupe_csa
+xcsa   vdd 0 in out fb ref ib_csa 0 0 loupe_csa
 xsh1   vdd 0 out ref ib_sh1 s1p s1n loupe_shaper1
 xsen   in hv loupe_sensor
 * Unused bias outputs sink into diodes as in the channel

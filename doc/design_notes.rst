@@ -1,0 +1,97 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst
+.. Design failures met on the way, with cause and fix
+.. ----------------------------------------------------------------------------
+
+=======================
+LOUPE design notes
+=======================
+
+Each note gives a failure seen in simulation, its cause and the fix that was
+taken. Figures are from the schematic at the corner named.
+
+1. Mirror ratios set by width
+=============================
+
+A shaper tail mirrored 1.6 times from its reference gave the same current as
+the reference. The kit's MOS models are binned by width, so devices of
+different width follow different parameter sets and a width ratio is not a
+current ratio. Ratios are now made of repeated identical devices.
+
+2. PMOS slope factor near 2
+===========================
+
+Shaper1 was first a PMOS pair over three NMOS diodes and gave -1.7 instead of
+-3, because the kit's PMOS has a weak-inversion slope factor of about 2 against
+1.45 for NMOS. Shaper1 is now an NMOS pair over two PMOS diodes (-2.6 to -2.8)
+and shaper2 a PMOS pair over two PMOS diodes, whose gain of -2 is set by
+geometry alone. The trim followers carry 100 nA each instead of 50 nA for the
+same reason.
+
+3. Shaper2 output level against the followers
+=============================================
+
+Three NMOS diodes put the shaper2 outputs at 1.0 V (1.13 V at ss, 0 C), and
+the PMOS followers lifted them to 1.64 V, leaving the DAC no headroom at
+1.7 V. The PMOS diode stack of note 2 sits at 0.75 V instead.
+
+4. CSA oscillation with a mirrored Krummenacher branch
+======================================================
+
+With the out-side current of the Krummenacher pair mirrored straight back
+into the input, the node between the mirror devices and the 200 fF of gate on
+the output gave a second pole near the feedback corner, and the amplifier
+oscillated at about 1 MHz. The pair devices were made small, so the output
+node stays light, and the mirror was given a 2 us low-pass, which is the
+Krummenacher arrangement.
+
+5. Fold sink noise
+==================
+
+The fold sink copies its 200 nA reference 17.5 times, noise included, and
+gave a third of the output noise (ENC 260 e- at tt). Its gate is now
+low-passed by eight long triode devices into 0.7 pF (ENC 144 e- at tt).
+
+6. Filter chain without an operating point at ss
+================================================
+
+The sink gate filter made of standard-threshold triode devices left the
+operating point unsolvable at ss, 1.7 V, 0 C, where those devices barely turn
+on. Low-threshold devices fixed it.
+
+7. CSA stuck at its rail after power-up
+=======================================
+
+The supply ramp couples the input node about 0.2 V above its operating point
+through the input device's gate-source capacitance, and the 4 nA Krummenacher
+tail then needs about 15 us to discharge it. With the low-pass capacitor of the
+leakage branch tied to ground the mirror also started fully on. The capacitor
+now goes to vdd, and a switch ties the input to the output while cal = 1, so
+the amplifier leaves calibration at its operating point and settles in about
+10 us.
+
+8. Large-signal compression in shaper1
+======================================
+
+At 4000 e- the 150 mV step at the shaper1 input starves one branch of the pair
+by a factor of about 50, its diode node slows, the peak moves from 196 ns to
+357 ns and the gain falls from 62 to 39 uV/e- (tt). The nonlinearity row is
+not met (4.9 to 9.0 %). This is the case the plan's review raised, and it is
+still open.
+
+9. Trim bias settling
+=====================
+
+The trim reference drives several picofarads of unit gates from the 50 nA
+that the bias block sinks, and took about 100 us to settle after power-up. The
+calibration then read a drifting offset and latched a wrong code, so the
+channel fired continuously after done.
+
+10. ngspice traps met in the benches
+====================================
+
+A DC sweep through the discriminator needs gmin stepping at every point and
+took minutes, so the trim search finds trip points by bisection on operating
+points. Inside a control loop a vector belongs to the plot that was current
+when it was made, so values are copied into shell variables before each new
+analysis, and a shell variable loses a leading minus sign.
