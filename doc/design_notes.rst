@@ -87,7 +87,21 @@ that the bias block sinks, and took about 100 us to settle after power-up. The
 calibration then read a drifting offset and latched a wrong code, so the
 channel fired continuously after done.
 
-10. ngspice traps met in the benches
+10. Threshold dispersion from gain mismatch
+===========================================
+
+After the trim the DC offset of every mismatch sample was within 5 to 18 e-,
+yet the threshold measured with injected charge spread by 32 e- rms at tt.
+The charge gain varied by 17 % between samples, nearly all of it in shaper1.
+Leakage and CSA offsets left the shaper1 pair about 60 mV out of balance, so
+one branch was partly starved and its pole moved with every offset, and the
+Krummenacher tail and shaper tails were mirrored through devices of about
+1 um2. Shaper1 now takes as its reference the CSA output itself, low-passed
+at 50 us, so the pair rests balanced, and the tail chains and the shaper1
+pair use devices of 8 to 32 um2. The spread of the 2000 e- peak over eight
+samples fell to about 4 %.
+
+11. ngspice traps met in the benches
 ====================================
 
 A DC sweep through the discriminator needs gmin stepping at every point and

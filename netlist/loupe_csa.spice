@@ -28,19 +28,18 @@ xmn4  cp   ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12
 xmp6  rr   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- Krummenacher tail
-* The tail sets Rf and so the decay, which the peak follows, so every device of
-* the chain is large for matching: 20 nA into a W = 1, L = 16 diode, and six
-* such units in series for about 4 nA
+* The tail sets Rf and so the decay, which the peak follows, so the chain is
+* sized for matching: 27 nA into a W = 0.5, L = 8 diode, and six such units in
+* series (24 um2) for about 4.5 nA. Larger units would load kd with so much
+* gate that the tail took 20 us to start.
 xmp5  kd   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkd  kd   kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt1  kt   kd   kt1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2  kt1  kd   kt2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3  kt2  kd   kt3 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4  kt3  kd   kt4 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5  kt4  kd   kt5 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt6  kt5  kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Tail gate decoupled, 0.5 pF against the diode's 1.5 MOhm
-xmkdc vss  kd   vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmkd  kd   kd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmt1  kt   kd   kt1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmt2  kt1  kd   kt2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmt3  kt2  kd   kt3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmt4  kt3  kd   kt4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmt5  kt4  kd   kt5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmt6  kt5  kd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- sink gate filter
 * The fold sink copies its reference current 17.5 times over, noise included,
@@ -93,14 +92,19 @@ xmk2  in   kref kt   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12
 * low-pass (diode impedance and xmkc), so the pulse sees only the pair
 xmk3  kp   kp   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk4  in   kp   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The low-pass capacitor goes to vdd, so that kp starts at vdd on power-up and
-* xmk4 is off. Referred to ground, kp would start low, xmk4 would flood the
-* input and the amplifier would sit at its low rail for tens of microseconds.
-xmkc  kp   vdd  kp   vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The low-pass capacitor goes to ground, so kp starts low on power-up and
+* xmk3 charges it at full strength. The current xmk4 floods into the input
+* meanwhile is taken by the reset switch. Referred to vdd, kp started above
+* its level and came down on the 2 nA of xmk1 alone, in about 15 us.
+xmkc  vss  kp   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- reset switch
 xrsn  in   rst  out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsp  in   rstb out  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The Krummenacher reference joins them, so the pair rests balanced during
+* reset and the leakage low-pass starts at its operating point
+xrkn  kref rst  out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrkp  kref rstb out  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrip  rstb rst  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrin  rstb rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
