@@ -64,11 +64,13 @@ on. Low-threshold devices fixed it.
 
 The supply ramp couples the input node about 0.2 V above its operating point
 through the input device's gate-source capacitance, and the 4 nA Krummenacher
-tail then needs about 15 us to discharge it. With the low-pass capacitor of the
-leakage branch tied to ground the mirror also started fully on. The capacitor
-now goes to vdd, and a switch ties the input to the output while cal = 1, so
-the amplifier leaves calibration at its operating point and settles in about
-10 us.
+tail then needs about 15 us to discharge it. A switch now ties the input, the
+output and the Krummenacher reference together while cal = 1, so the pair rests
+balanced and the amplifier leaves calibration at its operating point. The
+low-pass capacitor of the leakage branch, first tied to vdd so that its mirror
+started off, started above its level and took 15 us to come down on the 2 nA
+of the pair; with the reset switch taking the mirror's start-up current it is
+tied to ground again and settles in about 3 us.
 
 8. Large-signal compression in shaper1
 ======================================
@@ -82,10 +84,14 @@ still open.
 9. Trim bias settling
 =====================
 
-The trim reference drives several picofarads of unit gates from the 50 nA
-that the bias block sinks, and took about 100 us to settle after power-up. The
+The trim reference drove about 9 pF of unit gates from the 50 nA that the
+bias block sinks, and took about 100 us to settle after power-up. The
 calibration then read a drifting offset and latched a wrong code, so the
-channel fired continuously after done.
+channel fired continuously after done. The reference and fixed sources are
+now small fingers, the unit gate line has its own NMOS drive and a start-up
+kick that turns itself off, and the trim settles in 8 us at tt and 12.5 us at
+ss and ff (unit current within 1 %, from a 1 us ramp), inside the 20 us reset
+and 8 us start phase.
 
 10. Threshold dispersion from gain mismatch
 ===========================================
@@ -101,7 +107,16 @@ at 50 us, so the pair rests balanced, and the tail chains and the shaper1
 pair use devices of 8 to 32 um2. The spread of the 2000 e- peak over eight
 samples fell to about 4 %.
 
-11. ngspice traps met in the benches
+11. Discriminator offset
+========================
+
+The discriminator trips where its sum node sits near 1.1 V while the mirror
+diode that feeds it sits near 0.5 V, so the mirror devices run at different
+drain voltages and give a systematic offset of -6 mV at tt and -11 mV at ff.
+A cascoded mirror removed most of it but slowed the comparator beyond 80 ns at
+ss, so the first cut stays, and the offset is taken by the trim range.
+
+12. ngspice traps met in the benches
 ====================================
 
 A DC sweep through the discriminator needs gmin stepping at every point and

@@ -17,8 +17,8 @@ INJECTION_FARAD = 1.7e-15
 TARGET_ELECTRONS = 400.0
 LINE_LEVEL = 0.8
 VT_STEP = 0.01
-TRIP_SPAN = 0.04
-TRIP_STEPS = 14
+TRIP_SPAN = 0.1
+TRIP_STEPS = 16
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

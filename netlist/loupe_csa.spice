@@ -29,17 +29,17 @@ xmp6  rr   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12
 
 * ---------------------------------------------------------------- Krummenacher tail
 * The tail sets Rf and so the decay, which the peak follows, so the chain is
-* sized for matching: 27 nA into a W = 0.5, L = 8 diode, and six such units in
-* series (24 um2) for about 4.5 nA. Larger units would load kd with so much
-* gate that the tail took 20 us to start.
+* sized for matching: 20 nA into a W = 1, L = 16 diode, and six such units in
+* series (96 um2) for about 4 nA. Their gate takes about 15 us to charge after
+* power-up, well inside the reset that calibration holds.
 xmp5  kd   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkd  kd   kd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmt1  kt   kd   kt1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmt2  kt1  kd   kt2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmt3  kt2  kd   kt3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmt4  kt3  kd   kt4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmt5  kt4  kd   kt5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmt6  kt5  kd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmkd  kd   kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1  kt   kd   kt1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2  kt1  kd   kt2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3  kt2  kd   kt3 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4  kt3  kd   kt4 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt5  kt4  kd   kt5 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt6  kt5  kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- sink gate filter
 * The fold sink copies its reference current 17.5 times over, noise included,

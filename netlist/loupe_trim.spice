@@ -17,8 +17,8 @@ xsource  drain   bias    vdd     vdd     sky130_fd_pr__pfet_01v8      w=1     l=
 * Fingers of 1 x 2 at 12.5 nA set only the follower bias, so they are kept
 * small and the ib node settles in about 3 us after power-up.
 xref     ib      ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=4     l=2     nf=4    ad=0.58   as=0.58   pd=5.16   ps=5.16
-xfixp    outp    ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=9     l=2     nf=9    ad=1.45   as=1.45   pd=12.9   ps=12.9
-xfixn    outn    ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=9     l=2     nf=9    ad=1.45   as=1.45   pd=12.9   ps=12.9
+xfixp    outp    ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=6     l=2     nf=6    ad=0.87   as=0.87   pd=8.58   ps=8.58
+xfixn    outn    ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=6     l=2     nf=6    ad=0.87   as=0.87   pd=8.58   ps=8.58
 xtap     nb      ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=2     nf=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * unit line feed
