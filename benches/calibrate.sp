@@ -3,9 +3,10 @@ LOUPE calibrate: whole channel with its controller from power-up
 * calibrate.sp
 * Power-up, offset calibration, then 600 e- and 150 e- pulses
 * ------------------------------------------------------------------------------
-* A second channel (xmon) measures, from 14 to 23 us, the gain from vt1 - vt2
+* A second channel (xmon) measures, from 30 to 43 us, the gain from vt1 - vt2
 * and the charge gain to the discriminator input. The run then pauses and sets
-* the threshold lines of the channel under test to 400 e-. rst_n is held low
+* the threshold lines of the channel under test to 400 e-, which matters only
+* once its calibration ends near 71 us. rst_n is held low
 * for 20 us after the supply is valid, the minimum reset time, and released;
 * the controller runs through d_cosim and Icarus. After done, 600 e- at 90 us
 * and 150 e- at 100 us are injected.
@@ -39,18 +40,18 @@ xinj   in step loupe_inject
 vstep  step   0     pwl 0 0 90u 0 90.001u 56.55m 100u 56.55m 100.001u 70.69m
 
 * ---------------------------------------------------------------- gain monitor
-* Same channel at code 64, held in reset (cal = 1) until 12 us and with hits
-* enabled after 18 us. Its vt2 steps by dvcal from 14 to 17.5 us while its
+* Same channel at code 64, held in reset (cal = 1) until 25 us and with hits
+* enabled after 35 us. Its vt2 steps by dvcal from 30 to 34 us while its
 * inputs are still held on the lines.
 vmt1   mt1s   0     0.8
 rmt1   mt1s   mt1   1k
 cmt1   mt1    0     1p
-vmt2   mt2s   0     pwl 0 0.8 14u 0.8 14.001u {0.8-dvcal} 17.5u {0.8-dvcal} 17.501u 0.8
+vmt2   mt2s   0     pwl 0 0.8 30u 0.8 30.001u {0.8-dvcal} 34u {0.8-dvcal} 34.001u 0.8
 rmt2   mt2s   mt2   1k
 cmt2   mt2    0     1p
-vmhit  mhits  0     pwl 0 0 18u 0 18.001u {vdd}
+vmhit  mhits  0     pwl 0 0 35u 0 35.001u {vdd}
 rmhit  mhits  mhiten 1k
-vmcal  mcals  0     pwl 0 0 1u {vdd} 12u {vdd} 12.001u 0
+vmcal  mcals  0     pwl 0 0 1u {vdd} 25u {vdd} 25.001u 0
 rmcal  mcals  mcal  1k
 rmc0   mc0    0     1k
 rmc1   mc1    0     1k
@@ -64,7 +65,7 @@ xmon   vdd 0 min mt1 mt2 mcal mc0 mc1 mc2 mc3 mc4 mc5 mc6 mhiten
 +      mhit mcomp loupe_channel
 xmsen  min hv loupe_sensor
 xminj  min mstep loupe_inject
-vmstep mstep  0     pwl 0 0 20u 0 20.001u {qcal*1.602177e-19/1.7e-15}
+vmstep mstep  0     pwl 0 0 40u 0 40.001u {qcal*1.602177e-19/1.7e-15}
 
 * ---------------------------------------------------------------- clock and reset
 vclk   clks   0     pulse 0 {vdd} 0 1n 1n {tclk/2-1n} {tclk}
@@ -95,15 +96,15 @@ xbdone done_a 0 0 vdd vdd done  sky130_fd_sc_hd__buf_2
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(rst_n) v(done) v(hit) v(cal) v(xmon.dp) v(xmon.dn)
-stop when time > 23u
+stop when time > 43u
 tran 5n 110u
 
 * Monitor: gain from vt1 - vt2, and charge gain
 let mdiff = v(xmon.dp) - v(xmon.dn)
-meas tran rest_zero find mdiff at = 13.9u
-meas tran rest_step find mdiff at = 17.4u
-meas tran pulse_base find mdiff at = 19.9u
-meas tran pulse_peak max mdiff from = 20u to = 22.9u
+meas tran rest_zero find mdiff at = 29.9u
+meas tran rest_step find mdiff at = 33.9u
+meas tran pulse_base find mdiff at = 39.9u
+meas tran pulse_peak max mdiff from = 40u to = 42.9u
 let vt_gain = (rest_zero - rest_step) / 10m
 let charge_gain = (pulse_peak - pulse_base) / 2000
 let threshold_volts = 400 * charge_gain / vt_gain
