@@ -116,7 +116,16 @@ drain voltages and give a systematic offset of -6 mV at tt and -11 mV at ff.
 A cascoded mirror removed most of it but slowed the comparator beyond 80 ns at
 ss, so the first cut stays, and the offset is taken by the trim range.
 
-12. ngspice traps met in the benches
+12. Reference tracking that loaded the CSA
+==========================================
+
+The switch that lets the shaper1 reference follow the CSA output while hits
+are disabled first tied 0.5 pF straight onto the amplifier output. At ff,
+70 C the loop then rang after reset, and the release of the switch kicked the
+output down by 0.7 V, which fired the channel just after done. The switch now
+reaches the output through an always-on long device of about 0.4 MOhm.
+
+13. ngspice traps met in the benches
 ====================================
 
 A DC sweep through the discriminator needs gmin stepping at every point and

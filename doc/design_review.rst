@@ -45,8 +45,9 @@ the budgets. Its cases are listed in the following table.
      - A single PMOS reset cannot sink a 2000 e- pulse in 125 ns and its
        noise is 2qI.
      - high
-     - Krummenacher NMOS pair (4 nA tail, 37 MOhm, 200 ns decay) with a 2 us
-       low-pass on the leakage branch; its noise is in .noise.
+     - Krummenacher NMOS pair (4 nA tail, about 50 MOhm, 200 ns decay) with
+       a 2 us low-pass on the leakage branch; its noise is in .noise (ENC 132
+       to 158 e-).
      - pulse and noise benches
    * - O3
      - Three stacked NMOS diodes on a common substrate need 1.44 V at ss,
@@ -54,7 +55,7 @@ the budgets. Its cases are listed in the following table.
      - high
      - Every load diode sits in its own well with the bulk on its source;
        the stacks are two PMOS diodes in both shapers.
-     - pulse bench at ss_cold (gain 38 uV/e-)
+     - pulse bench at ss_cold (gain 49 uV/e-)
    * - O4
      - Discriminator hysteresis makes the search read the falling trip point
        (1.27 LSB rms residue).
@@ -66,13 +67,14 @@ the budgets. Its cases are listed in the following table.
        300 ns window.
      - medium
      - Shaper poles on gate-oxide capacitors, whose spread is smaller than
-       MIM's. Peaking 246, 252 and 203 ns at tt, ss_cold and ff_hot.
+       MIM's. Peaking 273, 338 and 201 ns at tt, ss_cold and ff_hot: the trim
+       followers now add 40 ns at ss_cold, so the row is open.
      - pulse bench, every corner
    * - B1
      - As O1; at ss_cold a 1 us coupling high-pass costs 12.6 % and the gain
        falls to 26 uV/e-.
      - high
-     - Coupling time constant about 10 us; gain 49, 38 and 46 uV/e-.
+     - Coupling time constant about 10 us; gain 59, 49 and 55 uV/e-.
      - pulse bench, every corner
    * - B2
      - Small-signal peaking time 307 to 326 ns at ss_cold and 181 to 193 ns
@@ -135,10 +137,11 @@ the following table.
    * - 3
      - Calibration can start before the bias and coupling nodes settle.
      - high
-     - rst_n must stay low for 20 us after the supply is valid; the CSA is
-       reset while cal = 1; the calibrate bench starts from a 1 us supply
-       ramp with that reset time. The trim bias still settled in about
-       100 us in the first cut (see the design notes).
+     - rst_n must stay low for 20 us after the supply is valid. The CSA is
+       reset while cal = 1, the shaper1 reference tracks the CSA output until
+       hits are enabled, and the trim bias settles within 12.5 us. The
+       calibrate bench starts from a 1 us supply ramp with that reset time
+       and passes at every corner.
      - calibrate bench
    * - 4
      - The trim shift is n Ut ln(IA / IB), so it grows with temperature while
@@ -152,7 +155,8 @@ the following table.
      - No nominal peaking time fits the window over the plan's R C spread,
        and the fallback bias adjust has no port.
      - medium
-     - The integrating capacitors are gate oxide, not MIM, so the spread is
-       smaller than the case assumes (203 to 252 ns measured); no bias-adjust
-       port was added. The ff_hot margin is 3 ns.
+     - The integrating capacitors are gate oxide, not MIM, so the spread of
+       the shapers is smaller than the case assumes, and no bias-adjust port
+       was added. With the trim followers the spread is 201 to 338 ns, so the
+       case still holds for the whole channel and the peaking row is open.
      - pulse bench, every corner

@@ -114,13 +114,14 @@ xrin  rstb rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 xrrd  rr   rr   out  vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrr   ref  rr   out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrc   vss  ref  vss  vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* The track switch reaches out through an always-on long device of about
-* 0.4 MOhm, so the 0.5 pF never loads the amplifier output. Switched straight
-* onto out it slowed the loop until it rang, and the release kicked out by
-* 0.7 V at ff, 70 C.
-xtr   out  vdd  trk  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsn  ref  track trk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsp  ref  trackb trk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The track switch reaches the 0.5 pF through an always-on long device of
+* about 0.4 MOhm, so the capacitor does not load the amplifier output while it
+* tracks. Switched straight onto out it slowed the loop until it rang, and the
+* release kicked out by 0.7 V at ff, 70 C. The long device sits on the ref
+* side, where its own gate capacitance is off the output once the switch opens.
+xtsn  trk  track out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsp  trk  trackb out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtr   trk  vdd  ref  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtip  trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtin  trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -127,8 +127,9 @@ module loupe_ctrl (
                     phase <= RECOVER;
                 end
 
-                // Hits stay disabled while the threshold step decays
-                // through the coupling high-pass after cal falls
+                // Hits stay disabled for 10 us after cal falls, while the
+                // CSA settles from its reset and the shaper2 inputs are
+                // still held on the threshold lines
                 RECOVER: begin
                     count <= count + 5'd1;
                     if (count == RECOVER_CYCLES - 1) begin
