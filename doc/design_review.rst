@@ -46,8 +46,8 @@ the budgets. Its cases are listed in the following table.
        noise is 2qI.
      - high
      - Krummenacher NMOS pair (4 nA tail, about 50 MOhm, 200 ns decay) with
-       a 2 us low-pass on the leakage branch; its noise is in .noise (ENC 132
-       to 158 e-).
+       a 2 us low-pass on the leakage branch; its noise is in .noise (ENC 128
+       to 156 e-).
      - pulse and noise benches
    * - O3
      - Three stacked NMOS diodes on a common substrate need 1.44 V at ss,
@@ -92,8 +92,10 @@ the budgets. Its cases are listed in the following table.
      - Calibration leaves the gain spread, 4 e- per percent at 400 e-.
      - medium
      - The trim bench measures each sample's threshold in injected charge
-       through the whole channel, so gain mismatch is in the figure. The
-       model that carries it is not built yet.
+       through the whole channel, so gain mismatch is in the figure. After
+       larger tail and shaper devices it gave 15.6, 22.9 and 14.8 e- at tt,
+       ss_cold and ff_hot; the last run gives 51.5, 69.8 and 34.5 e-, an
+       open regression. The model that carries it is not built yet.
      - trim bench; model pending
    * - B5
      - A halved DAC unit still covers the offset, so the planned circuit

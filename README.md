@@ -25,11 +25,26 @@ package `loupe/`. The design is described in `doc/`: the review of the plan in
 
 ## Results
 
-The table gives the figures of the last whole sign-off run (`signoff run signoff/loupe.toml`), all
-from the schematic with junction areas and estimated wire loads; no block is drawn yet. The limits are
-the specification's.
+The table gives the figures of the last whole sign-off run (`signoff run signoff/loupe.toml`, run by
+`.ci/run` on a clean clone before the last commit), all from the schematic with junction areas and
+estimated wire loads; no block is drawn yet. The limits are the specification's.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| ENC, 250 ns, 100 fF and 1 nA sensor | at most 160 e- | 156.2 e- | ff_hot (128.4 at best) | met |
+| Peaking time, 2000 e- | 200 to 300 ns | 338.8 ns | ss_cold (201.2 at ff_hot) | not met |
+| Charge gain at the discriminator input | at least 30 uV/e- | 48.7 uV/e- | ss_cold (59.2 at tt) | met |
+| Nonlinearity up to 4000 e- | at most 3 % | 8.2 % | ff_hot (3.4 at best) | not met |
+| Dispersion after calibration, tt / ss_cold / ff_hot | at most 25 e- | 51.5 / 69.8 / 34.5 e- | 20 mismatch samples each | not met |
+| Whole channel with controller, failed steps | 0 | 0 | every corner | met |
+| Calibration time | at most 128 cycles | 121 cycles | every corner | met |
+| Hits for 600 e- / 150 e- above 400 e- | 1 / 0 | 1 / 0 | every corner | met |
+| Static power | at most 25 uW | 11.7 uW | tt | met (stretch 15 uW met) |
+| CSA phase margin | at least 60 deg | 67.3 deg | ff_hot | met |
+| Bias start-up | at most 10 us | 0.18 us | ss_cold | met |
+| Controller bench, failures and unknown outputs | 0 | 0 / 0 | Icarus | met |
+| Controller flow, slack and routing | see limits | not built | | open |
+| Model rows and agreement goals | see limits | not built | | open |
 
 Rows that are not met are listed, with their figure and reason, in `signoff/pending`, which CI prints.
 
