@@ -109,12 +109,12 @@ rcal   cals  cal   1k
 vhit   hits  0     {{hit*{vdd}}}
 rhit   hits  hiten 1k
 """ + "".join(f"vc{bit}    c{bit}s   0     {{{vdd}*(floor(code/{2**bit}) - 2*floor(code/{2**(bit+1)}))}}\n"
-              f"rc{bit}    c{bit}s   code{bit} 1k\n" for bit in range(7)) + """
+              f"rc{bit}    c{bit}s   code{bit} 1k\n" for bit in range(7)) + f"""
 xch   vdd 0 in vt1 vt2 cal code0 code1 code2 code3 code4 code5 code6 hiten
 +     hitout comp loupe_channel
 xsen  in hv loupe_sensor
 xinj  in step loupe_inject
-vstep step 0 pwl 0 0 1u 0 1.001u {q*1.602177e-19/1.7e-15}
+vstep step 0 pwl 0 0 1u 0 1.001u {{q*{ELECTRON}/{INJECTION_FARAD}}}
 """
 
 
