@@ -7,7 +7,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build/rtl
 
-RTL_SOURCES := rtl/loupe_ctrl_cosim.sv rtl/loupe_ctrl.sv
+COSIM_SOURCES := benches/calibrate_cosim.sv benches/reference_search.sv rtl/loupe_ctrl.sv
 
 .PHONY: setup rtl test calibrate signoff clean
 
@@ -16,10 +16,10 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 # ---------------------------------------------------------------- controller image for d_cosim
-rtl: $(BUILD)/loupe_ctrl_cosim.vvp
+rtl: $(BUILD)/calibrate_cosim.vvp
 
-$(BUILD)/loupe_ctrl_cosim.vvp: $(RTL_SOURCES) | $(BUILD)
-	$(IVERILOG) -g2012 -Wall -s loupe_ctrl_cosim -o $@ $(RTL_SOURCES)
+$(BUILD)/calibrate_cosim.vvp: $(COSIM_SOURCES) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s calibrate_cosim -o $@ $(COSIM_SOURCES)
 
 $(BUILD):
 	mkdir -p $@
@@ -29,9 +29,20 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- main job
-# Power-up, calibration and the 600 e- and 150 e- pulses at the typical corner
+# Power-up, calibration and the 600 e- and 150 e- pulses at the typical corner.
+# The run takes a few minutes, so its progress marks are printed as they come.
+CAL_LOG := build/signoff/loupe.sim.calibrate/spec/calibrate/tt/run.log
+
 calibrate: setup rtl
-	signoff sim signoff/loupe.toml calibrate --corner tt
+	@rm -f $(CAL_LOG)
+	@signoff sim signoff/loupe.toml calibrate --corner tt & job=$$!; \
+	while kill -0 $$job 2>/dev/null; do \
+	    sleep 20; \
+	    mark=$$(grep -h '^progress:' $(CAL_LOG) 2>/dev/null | tail -n 1); \
+	    [ -z "$$mark" ] || [ "$$mark" = "$$last" ] || echo "calibrate $$mark"; \
+	    last=$$mark; \
+	done; \
+	wait $$job
 
 signoff: setup rtl
 	signoff run signoff/loupe.toml

@@ -3,13 +3,19 @@ LOUPE calibrate: whole channel with its controller from power-up
 * calibrate.sp
 * Power-up, offset calibration, then 600 e- and 150 e- pulses
 * ------------------------------------------------------------------------------
-* A second channel (xmon) measures, from 30 to 43 us, the gain from vt1 - vt2
-* and the charge gain to the discriminator input. The run then pauses and sets
-* the threshold lines of the channel under test to 400 e-, which matters only
-* once its calibration ends near 71 us. rst_n is held low
-* for 20 us after the supply is valid, the minimum reset time, and released;
-* the controller runs through d_cosim and Icarus. After done, 600 e- at 90 us
-* and 150 e- at 100 us are injected.
+* The channel under test starts from a 1 us supply ramp, rst_n is held low for
+* 20 us (the minimum reset time) and released, the controller runs through
+* d_cosim and Icarus, and 600 e- at 84 us and 150 e- at 90 us follow.
+*
+* A reference channel (xref), the same netlist, measures at code 64 the gain
+* from vt1 - vt2 (14 to 20 us) and the charge gain (26 us). The run pauses at
+* 29 us and sets the threshold lines of the channel under test to 400 e-,
+* which matter only once its calibration ends. From 30 us a slow reference
+* search in the bench (4 us of settling and one sample a bit, so a DC answer)
+* finds on the reference channel the code that nulls the offset, and its
+* supply falls at 59 us. The search shares the controller's Icarus image,
+* because ngspice runs one image a simulation and cannot restart it for an
+* operating-point search after the transient.
 
 .param tclk     = 500n
 .param trelease = 21.25u
@@ -37,35 +43,36 @@ xdut   vdd 0 in vt1 vt2 cal code0 code1 code2 code3 code4 code5 code6 hiten
 +      hit comp loupe_channel
 xsen   in hv loupe_sensor
 xinj   in step loupe_inject
-vstep  step   0     pwl 0 0 90u 0 90.001u 56.55m 100u 56.55m 100.001u 70.69m
+vstep  step   0     pwl 0 0 84u 0 84.001u 56.55m 90u 56.55m 90.001u 70.69m
 
-* ---------------------------------------------------------------- gain monitor
-* Same channel at code 64, held in reset (cal = 1) until 25 us and with hits
-* enabled after 35 us. Its vt2 steps by dvcal from 30 to 34 us while its
-* inputs are still held on the lines.
-vmt1   mt1s   0     0.8
-rmt1   mt1s   mt1   1k
-cmt1   mt1    0     1p
-vmt2   mt2s   0     pwl 0 0.8 30u 0.8 30.001u {0.8-dvcal} 34u {0.8-dvcal} 34.001u 0.8
-rmt2   mt2s   mt2   1k
-cmt2   mt2    0     1p
-vmhit  mhits  0     pwl 0 0 35u 0 35.001u {vdd}
-rmhit  mhits  mhiten 1k
-vmcal  mcals  0     pwl 0 0 1u {vdd} 25u {vdd} 25.001u 0
-rmcal  mcals  mcal  1k
-rmc0   mc0    0     1k
-rmc1   mc1    0     1k
-rmc2   mc2    0     1k
-rmc3   mc3    0     1k
-rmc4   mc4    0     1k
-rmc5   mc5    0     1k
-rmc6   mc6    vdd   1k
+* ---------------------------------------------------------------- reference channel
+vrdd   rdds   0     pwl 0 0 1u {vdd} 59u {vdd} 59.1u 0
+rrdd   rdds   rdd   10
+vrt1   rt1s   0     0.8
+rrt1   rt1s   rt1   1k
+crt1   rt1    0     1p
+vrt2   rt2s   0     pwl 0 0.8 16u 0.8 16.001u {0.8-dvcal} 20u {0.8-dvcal} 20.001u 0.8
+rrt2   rt2s   rt2   1k
+crt2   rt2    0     1p
+vrcal  rcals  0     pwl 0 0 1u {vdd} 14u {vdd} 14.001u 0 29u 0 29.001u {vdd}
+rrcal  rcals  rcal  1k
+vrhit  rhits  0     pwl 0 0 21u 0 21.001u {vdd} 29u {vdd} 29.001u 0
+rrhit  rhits  rhiten 1k
+vrrun  rruns  0     pwl 0 0 30u 0 30.001u {vdd}
+rrrun  rruns  rrun  1k
+rrc0   rcode0 rc0   1k
+rrc1   rcode1 rc1   1k
+rrc2   rcode2 rc2   1k
+rrc3   rcode3 rc3   1k
+rrc4   rcode4 rc4   1k
+rrc5   rcode5 rc5   1k
+rrc6   rcode6 rc6   1k
 
-xmon   vdd 0 min mt1 mt2 mcal mc0 mc1 mc2 mc3 mc4 mc5 mc6 mhiten
-+      mhit mcomp loupe_channel
-xmsen  min hv loupe_sensor
-xminj  min mstep loupe_inject
-vmstep mstep  0     pwl 0 0 40u 0 40.001u {qcal*1.602177e-19/1.7e-15}
+xref   rdd 0 rin rt1 rt2 rcal rc0 rc1 rc2 rc3 rc4 rc5 rc6 rhiten
++      rhit rcomp loupe_channel
+xrsen  rin hv loupe_sensor
+xrinj  rin rstep loupe_inject
+vrstep rstep  0     pwl 0 0 26u 0 26.001u {qcal*1.602177e-19/1.7e-15}
 
 * ---------------------------------------------------------------- clock and reset
 vclk   clks   0     pulse 0 {vdd} 0 1n 1n {tclk/2-1n} {tclk}
@@ -77,43 +84,66 @@ xbrst  rstb   0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- controller
 * d_cosim puts the first element of each vector on the port's MSB
-abin   [comp clk rst_n] [hit_d clk_d rst_n_d] to_logic
-actrl  [hit_d rst_n_d clk_d]
-+      [hiten_d done_d cal_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+      loupe_ctrl
-about  [hiten_d done_d cal_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+      [hiten done_a cal code6 code5 code4 code3 code2 code1 code0]
+abin   [rcomp rrun comp clk rst_n] [rcomp_d rrun_d hit_d clk_d rst_n_d] to_logic
+actrl  [rcomp_d rrun_d hit_d rst_n_d clk_d]
++      [rdone_d rcode6_d rcode5_d rcode4_d rcode3_d rcode2_d rcode1_d rcode0_d
++       hiten_d done_d cal_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++      calibrate_cosim
+about  [rdone_d rcode6_d rcode5_d rcode4_d rcode3_d rcode2_d rcode1_d rcode0_d
++       hiten_d done_d cal_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++      [rdone rcode6 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0
++       hiten done_a cal code6 code5 code4 code3 code2 code1 code0]
 +      to_level
 xbdone done_a 0 0 vdd vdd done  sky130_fd_sc_hd__buf_2
 
 .model to_logic  adc_bridge in_low = 0.9 in_high = 0.9 rise_delay = 50p fall_delay = 50p
 .model to_level  dac_bridge out_low = 0 out_high = 1.8 out_undef = 0.9 t_rise = 200p t_fall = 200p
-.model loupe_ctrl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/loupe_ctrl_cosim.vvp"]
+.model calibrate_cosim d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/calibrate_cosim.vvp"]
 +                delay = 100p
 
 * ---------------------------------------------------------------- run
 .control
+set num_threads = 1
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(rst_n) v(done) v(hit) v(cal) v(xmon.dp) v(xmon.dn)
-stop when time > 43u
-tran 5n 110u
+save v(clk) v(rst_n) v(done) v(hit) v(cal) v(xref.dp) v(xref.dn)
++    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(rdone)
++    v(rcode0) v(rcode1) v(rcode2) v(rcode3) v(rcode4) v(rcode5) v(rcode6)
+stop when time > 29u
+tran 5n 96u
 
-* Monitor: gain from vt1 - vt2, and charge gain
-let mdiff = v(xmon.dp) - v(xmon.dn)
-meas tran rest_zero find mdiff at = 29.9u
-meas tran rest_step find mdiff at = 33.9u
-meas tran pulse_base find mdiff at = 39.9u
-meas tran pulse_peak max mdiff from = 40u to = 42.9u
+* Reference: gain from vt1 - vt2, and charge gain
+let rdiff = v(xref.dp) - v(xref.dn)
+meas tran rest_zero find rdiff at = 15.9u
+meas tran rest_step find rdiff at = 19.9u
+meas tran pulse_base find rdiff at = 25.9u
+meas tran pulse_peak max rdiff from = 26u to = 28.9u
 let vt_gain = (rest_zero - rest_step) / 10m
 let charge_gain = (pulse_peak - pulse_base) / 2000
 let threshold_volts = 400 * charge_gain / vt_gain
 let vt2_level = 0.8 - threshold_volts
 print vt_gain charge_gain threshold_volts
 alter vvt2 dc = $&vt2_level
+echo "progress: 29 of 96 us"
+
+* Progress marks for a long run
+delete all
+stop when time > 50u
+resume
+echo "progress: 50 of 96 us"
+delete all
+stop when time > 70u
+resume
+echo "progress: 70 of 96 us"
+delete all
+stop when time > 84u
+resume
+echo "progress: 84 of 96 us"
 delete all
 resume
 
 wrdata calibrate.txt v(clk) v(rst_n) v(done) v(hit) v(cal)
++      v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(rdone)
++      v(rcode0) v(rcode1) v(rcode2) v(rcode3) v(rcode4) v(rcode5) v(rcode6)
 .endc
 .end

@@ -33,6 +33,8 @@ class Calibration:
     hits_150: int
     stray_hits: int
     errors: int
+    null_code: int = -1
+    latched_code: int = -1
 
 
 # --- Edges ------------------------------------------------------------------
@@ -53,10 +55,21 @@ def first_edge(time, signal, level, after=-np.inf):
     return edges[0] if edges.size else None
 
 
+def level_at(time, signal, at):
+    return float(np.interp(at, np.asarray(time, dtype=float), np.asarray(signal, dtype=float)))
+
+
+# --- Codes ------------------------------------------------------------------
+
+def code_at(time, bits, at, level):
+    """The code on the bit lines (least significant first) at one time."""
+    return sum(1 << index for index, bit in enumerate(bits) if level_at(time, bit, at) >= level)
+
+
 # --- Figures ----------------------------------------------------------------
 
 def calibration_figures(time, clock, reset_n, done, hit, level, pulse_600, pulse_150,
-                        max_cycles=128):
+                        max_cycles=128, codes=None):
     """Count the clock cycles from reset release to done, and the hits.
 
     A cycle is a rising clock edge after the release, up to and including the
@@ -66,7 +79,9 @@ def calibration_figures(time, clock, reset_n, done, hit, level, pulse_600, pulse
     during calibration is an error too; counting from the release also keeps
     an edge that the and gate passes a few picoseconds before done's buffer.
     Errors count the failed steps: no release, no done, too many cycles, not
-    exactly one hit for 600 e-, any hit for 150 e-, and each stray hit.
+    exactly one hit for 600 e-, any hit for 150 e-, each stray hit, and, where
+    codes gives the nulling and the latched code, a latch more than one step
+    from the nulling code.
     """
     release = first_edge(time, reset_n, level)
     if release is None:
@@ -88,7 +103,10 @@ def calibration_figures(time, clock, reset_n, done, hit, level, pulse_600, pulse
         stray += 1
 
     errors = int(cycles > max_cycles) + int(hits_600 != 1) + int(hits_150 != 0) + stray
-    return Calibration(release, done_time, cycles, hits_600, hits_150, stray, errors)
+    nulling, latched = codes if codes is not None else (-1, -1)
+    if codes is not None:
+        errors += int(abs(latched - nulling) > 1)
+    return Calibration(release, done_time, cycles, hits_600, hits_150, stray, errors, nulling, latched)
 
 
 # --- Command line -----------------------------------------------------------
@@ -115,9 +133,14 @@ def main(argv=None) -> int:
 
     try:
         record = read_record(arguments.file, min_rows=100)
-        result = calibration_figures(record.scale, record["clk"], record["rst_n"], record["done"],
+        time = record.scale
+        if level_at(time, record["rdone"], time[-1]) < arguments.level:
+            raise RecordError(f"{arguments.file}: the reference search never finished")
+        nulling = code_at(time, [record[f"rcode{bit}"] for bit in range(7)], time[-1], arguments.level)
+        latched = code_at(time, [record[f"code{bit}"] for bit in range(7)], time[-1], arguments.level)
+        result = calibration_figures(time, record["clk"], record["rst_n"], record["done"],
                                      record["hit"], arguments.level, arguments.pulse_600,
-                                     arguments.pulse_150, arguments.max_cycles)
+                                     arguments.pulse_150, arguments.max_cycles, (nulling, latched))
     except RecordError as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
@@ -130,6 +153,8 @@ def main(argv=None) -> int:
     print(f"hits_600 = {result.hits_600}")
     print(f"hits_150 = {result.hits_150}")
     print(f"stray_hits = {result.stray_hits}")
+    print(f"null_code = {result.null_code}")
+    print(f"latched_code = {result.latched_code}")
     print(f"errors = {result.errors}")
     return 0
 

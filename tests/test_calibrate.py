@@ -6,11 +6,12 @@ import numpy as np
 import pytest
 
 from loupe import calibrate
-from loupe.calibrate import Window, calibration_figures, rising_edges
+from loupe.calibrate import Window, calibration_figures, code_at, rising_edges
 
 US = 1e-6
 PULSE_600 = Window(90 * US, 100 * US)
 PULSE_150 = Window(100 * US, 110 * US)
+COMMAND = ["--level", "0.9", "--pulse-600", "84e-6:90e-6", "--pulse-150", "90e-6:96e-6"]
 
 
 def square(time, edges, high=1.8, ramp=1e-9):
@@ -99,21 +100,58 @@ def test_no_done_is_an_error(record):
     assert result.cal_cycles == 0
 
 
+# --- Codes ------------------------------------------------------------------
+
+def test_code_at_reads_bit_order():
+    time = np.arange(0, 10 * US, 10e-9)
+    bits = [np.full_like(time, 1.8 * (bit in (0, 6))) for bit in range(7)]
+    assert code_at(time, bits, time[-1], 0.9) == 65
+
+
+def test_latched_code_one_step_away_passes(record):
+    time, clock, reset_n, done = record
+    hit = square(time, [90.3 * US, 90.5 * US])
+    result = calibration_figures(time, clock, reset_n, done, hit, 0.9, PULSE_600, PULSE_150,
+                                 codes=(71, 72))
+    assert result.errors == 0
+
+
+def test_latched_code_two_steps_away_fails_either_side(record):
+    time, clock, reset_n, done = record
+    hit = square(time, [90.3 * US, 90.5 * US])
+    for codes in [(71, 73), (73, 71)]:
+        result = calibration_figures(time, clock, reset_n, done, hit, 0.9, PULSE_600, PULSE_150,
+                                     codes=codes)
+        assert result.errors == 1
+
+
 # --- Command line -------------------------------------------------------------
 
 def test_command_on_case(cases, capsys):
-    status = calibrate.main([str(cases / "calibration.txt"), "--level", "0.9",
-                             "--pulse-600", "90e-6:100e-6", "--pulse-150", "100e-6:110e-6"])
+    status = calibrate.main([str(cases / "calibration.txt"), *COMMAND])
     printed = capsys.readouterr().out
     assert status == 0
     assert "cal_cycles = 121" in printed
     assert "hits_600 = 1" in printed
+    assert "null_code = 71" in printed
+    assert "latched_code = 72" in printed
     assert "errors = 0" in printed
 
 
 def test_command_refuses_truncated(cases, capsys):
-    status = calibrate.main([str(cases / "calibration_truncated.txt"), "--level", "0.9",
-                             "--pulse-600", "90e-6:100e-6", "--pulse-150", "100e-6:110e-6"])
+    status = calibrate.main([str(cases / "calibration_truncated.txt"), *COMMAND])
+    assert status == 1
+    assert "calibrate:" in capsys.readouterr().err
+
+
+def test_command_refuses_unfinished_reference(cases, capsys):
+    status = calibrate.main([str(cases / "calibration_unfinished.txt"), *COMMAND])
+    assert status == 1
+    assert "reference search" in capsys.readouterr().err
+
+
+def test_command_refuses_record_without_codes(cases, capsys):
+    status = calibrate.main([str(cases / "pulse_positive.txt"), *COMMAND])
     assert status == 1
     assert "calibrate:" in capsys.readouterr().err
 

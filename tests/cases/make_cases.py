@@ -29,8 +29,9 @@ LINEARITY_CHARGES    = [800, 1600, 2400, 3200, 4000]
 LINEARITY_GAIN       = 30e-6       # V per electron
 LINEARITY_DEVIATIONS = [0.6e-3, -1.2e-3, 0.6e-3, 0.0, 0.0]
 
-CALIBRATION = dict(period=500e-9, release=21.25e-6, cycles=121, hits=[(90.3e-6, 90.5e-6)],
-                   length=110e-6, step=25e-9, vdd=1.8, edge=1e-9)
+CALIBRATION = dict(period=500e-9, release=21.25e-6, cycles=121, hits=[(84.3e-6, 84.5e-6)],
+                   length=96e-6, step=25e-9, vdd=1.8, edge=1e-9,
+                   null_code=71, latched_code=72, reference_done=58e-6)
 
 SCURVE_CHARGE    = dict(threshold=400.0, width=25.0, trials=1000)
 SCURVE_THRESHOLD = dict(threshold=52.0, width=3.1, trials=200, seed=20240611)
@@ -68,7 +69,12 @@ def logic(time, edges, vdd, edge):
 
 
 def calibration_record():
-    """Clock, reset, done and hit of a calibration that takes exactly CALIBRATION's cycles."""
+    """Clock, reset, done, hit and code lines of a known calibration.
+
+    The calibration takes exactly CALIBRATION's cycles, the code lines hold
+    the latched code from done on, and the reference search ends on the
+    nulling code at REFERENCE_DONE.
+    """
     period, release = CALIBRATION["period"], CALIBRATION["release"]
     time = np.arange(0, CALIBRATION["length"], CALIBRATION["step"])
     clock_edges = [start for cycle in range(int(CALIBRATION["length"] / period))
@@ -77,8 +83,14 @@ def calibration_record():
     done = first_edge + (CALIBRATION["cycles"] - 1) * period + 2e-9
     hit_edges = [edge for window in CALIBRATION["hits"] for edge in window]
     vdd, edge = CALIBRATION["vdd"], CALIBRATION["edge"]
+    code = CALIBRATION["latched_code"]
+    bits = [logic(time, [done] if code >> bit & 1 else [], vdd, edge) for bit in range(7)]
+    finished = CALIBRATION["reference_done"]
+    nulling = CALIBRATION["null_code"]
+    reference = [logic(time, [finished] if nulling >> bit & 1 else [], vdd, edge) for bit in range(7)]
     return time, [logic(time, clock_edges, vdd, edge), logic(time, [release], vdd, edge),
-                  logic(time, [done], vdd, edge), logic(time, hit_edges, vdd, edge)]
+                  logic(time, [done], vdd, edge), logic(time, hit_edges, vdd, edge),
+                  *bits, logic(time, [finished], vdd, edge), *reference]
 
 
 # --- Writing ----------------------------------------------------------------
@@ -193,11 +205,15 @@ def make(folder: Path):
     write(folder / "mixed_scale.txt", ["time", "v(a)", "time", "v(b)"], mixed)
 
     logic_time, levels = calibration_record()
-    names = ["time", "v(clk)", "v(rst_n)", "v(done)", "v(hit)"]
+    names = (["time", "v(clk)", "v(rst_n)", "v(done)", "v(hit)"] + [f"v(code{bit})" for bit in range(7)]
+             + ["v(rdone)"] + [f"v(rcode{bit})" for bit in range(7)])
     logic_rows = np.column_stack([logic_time, *levels])
     half = logic_rows.shape[0] // 2
     write(folder / "calibration.txt", names, logic_rows)
     write(folder / "calibration_truncated.txt", names, logic_rows[:half], tail=fields(logic_rows[half])[:20])
+    unfinished = logic_rows.copy()
+    unfinished[:, names.index("v(rdone)")] = 0.0
+    write(folder / "calibration_unfinished.txt", names, unfinished)
 
     write(folder / "header_only.txt", header, [])
     write(folder / "comment_only.txt", None, [])
