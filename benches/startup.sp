@@ -5,8 +5,9 @@ LOUPE startup: bias reference start-up after the supply ramp
 * ------------------------------------------------------------------------------
 * Start-up time runs from the supply crossing 95 % of its final value to the
 * reference gate settling within 5 % of its final level. The slower of the
-* two ramps is the figure. The threshold lines and the controls ramp with the
-* supply, as the periphery would drive them.
+* two ramps is the figure. A channel that draws less than 1 uA at the end has
+* not started at all, and counts as 1 ms. The threshold lines and the controls
+* ramp with the supply, as the periphery would drive them.
 
 .param tramp = 1u
 
@@ -50,7 +51,10 @@ meas tran t_supply when v(vdd) = $&v_level rise = 1
 meas tran ref_final find v(xch.xbias.na) at = 149u
 let ref_level = 0.95 * ref_final
 meas tran t_ref when v(xch.xbias.na) = $&ref_level rise = last
-let delay = t_ref - t_supply
+meas tran supply_current find i(vdd) at = 149u
+meas tran line_level find v(vt) at = 149u
+let channel_current = -supply_current - (v_final - line_level) / 10k
+let delay = (t_ref - t_supply) * (channel_current gt 1u) + 1m * (channel_current le 1u)
 set fast_ramp = "$&delay"
 
 alterparam tramp = 100u
@@ -62,7 +66,10 @@ meas tran t_supply when v(vdd) = $&v_level rise = 1
 meas tran ref_final find v(xch.xbias.na) at = 149u
 let ref_level = 0.95 * ref_final
 meas tran t_ref when v(xch.xbias.na) = $&ref_level rise = last
-let delay = t_ref - t_supply
+meas tran supply_current find i(vdd) at = 149u
+meas tran line_level find v(vt) at = 149u
+let channel_current = -supply_current - (v_final - line_level) / 10k
+let delay = (t_ref - t_supply) * (channel_current gt 1u) + 1m * (channel_current le 1u)
 set slow_ramp = "$&delay"
 
 * A reference that has settled before the supply is valid counts as zero
