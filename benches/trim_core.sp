@@ -78,7 +78,7 @@ reset
 op
 let half_step_mv = 1e3 * (v(dp) - v(dn)) - level_64_mv
 let common_mv = 500 * (v(dp) + v(dn))
-let pair_vds_mv = 1e3 * (min(v(xdisc.loadp), v(xdisc.loadn)) - v(xdisc.tail))
+let pair_vds_mv = 1e3 * (min(v(xdisc.xcore.load), v(xdisc.xcore.sum)) - v(xdisc.xcore.tail))
 print half_step_mv common_mv pair_vds_mv
 .endc
 .end

@@ -4,6 +4,14 @@
 * ----------------------------------------------------------------------------
 
 .subckt loupe_disc vdd vss inp inn cal ib hit
+xcore    vdd vss inp inn cal ib hit gate gate loupe_disc_core
+.ends loupe_disc
+
+* ---------------------------------------------------------------- core
+* The follower gates (clamp) have a port of their own, so that the loop bench
+* can open the follower loop at gate.
+
+.subckt loupe_disc_core vdd vss inp inn cal ib hit gate clamp
 
 * bias
 xbias    ib      ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=4     l=4     nf=2    ad=1.16   as=1.16   pd=9.16   ps=9.16
@@ -11,31 +19,30 @@ xbiasn   nbias   ib      vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=
 xnbias   nbias   nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=2     l=4             ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ota
-* The lvt loads keep the input pair out of triode at 1.35 V common mode, ss, 0 C.
-xtail    tail    nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=6     l=4     nf=3    ad=1.74   as=1.74   pd=13.74  ps=13.74
-xinp     loadp   inp     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=1             ad=1.74   as=1.74   pd=12.58  ps=12.58
-xinn     loadn   inn     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=1             ad=1.74   as=1.74   pd=12.58  ps=12.58
-xloadp   loadp   loadp   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
-xloadn   loadn   loadn   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
-xoutp    mirror  loadp   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
-xoutn    sum     loadn   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmirror  mirror  mirror  vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
-xsink    sum     mirror  vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=1             ad=0.29   as=0.29   pd=2.58   ps=2.58
+* A single mirror, so only four devices set the random offset. xamp runs at
+* the current density of xload, so sum trips at the level of the load node and
+* the pair and the mirror see equal drain voltages. The lvt loads in strong
+* inversion keep the pair out of triode at ss, 1.7 V, 0 C.
+xtail    tail    nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=12     l=4     nf=6    ad=1.16   as=1.16   pd=10.32  ps=10.32
+xinp     sum     inp     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=2     nf=2    ad=0.87   as=1.74   pd=6.58   ps=13.16
+xinn     load    inn     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=2     nf=2    ad=0.87   as=1.74   pd=6.58   ps=13.16
+xload    load    load    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=3             ad=0.29   as=0.29   pd=2.58   ps=2.58
+xcopy    sum     load    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1     l=3             ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * current comparator
-* The followers on sum close a loop around xamp, so sum moves less than 0.1 V
-* while gate crosses the dead band between the two follower thresholds.
-xamp     gate    sum     vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1             ad=0.122  as=0.122  pd=1.42   ps=1.42
-xampload gate    nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=4     l=4     nf=2    ad=1.16   as=1.16   pd=9.16   ps=9.16
-xsrcn    vdd     gate    sum     vss     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15          ad=0.122  as=0.122  pd=1.42   ps=1.42
-xsrcp    vss     gate    sum     sum     sky130_fd_pr__pfet_01v8      w=0.42  l=0.6           ad=0.122  as=0.122  pd=1.42   ps=1.42
+* The followers on sum close a loop around xamp, so sum moves little while
+* gate crosses the dead band between the two follower thresholds.
+xamp     gate    sum     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=1.9           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xampload gate    nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=4     l=4     nf=2    ad=0.58   as=0.58   pd=5.16   ps=5.16
+xsrcn    vdd     clamp   sum     vss     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15          ad=0.122  as=0.122  pd=1.42   ps=1.42
+xsrcp    vss     clamp   sum     sum     sky130_fd_pr__pfet_01v8      w=0.42  l=0.6           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * output
-* Gate rests between 0 and 0.45 V while idle. The stacked NMOS pair keeps the
-* output stage from drawing current there at ff, 70 C.
-xdet     hitb    gate    vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1             ad=0.122  as=0.122  pd=1.42   ps=1.42
-xdetn1   hitb    gate    detmid  vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.5           ad=0.122  as=0.122  pd=1.42   ps=1.42
-xdetn2   detmid  gate    vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.5           ad=0.122  as=0.122  pd=1.42   ps=1.42
+* xdet copies xamp from the gate side, so hitb falls where gate crosses the
+* level that balances xamp, in the middle of the follower dead band, at any
+* supply and corner. Its sink carries 100 nA while idle.
+xdet     hitb    gate    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=1.9           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xdetn    hitb    nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=4     l=4     nf=2    ad=0.58   as=0.58   pd=5.16   ps=5.16
 xinvp    hit     hitb    vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.84  l=0.15          ad=0.244  as=0.244  pd=2.26   ps=2.26
 xinvn    hit     hitb    vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15          ad=0.122  as=0.122  pd=1.42   ps=1.42
 
@@ -57,4 +64,4 @@ xhys7    hys9    nbias   hys10   vss     sky130_fd_pr__nfet_01v8      w=0.42  l=
 xhys8    hys10   nbias   hys11   vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
 xhys9    hys11   nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=18            ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-.ends loupe_disc
+.ends loupe_disc_core
