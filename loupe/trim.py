@@ -80,164 +80,83 @@ def electrons(volts_at_lines: float, gains: Gains) -> float:
     return volts_at_lines * gains.line_v_per_v / gains.charge_v_per_e
 
 
-# --- Decks ------------------------------------------------------------------
+# --- Deck -------------------------------------------------------------------
 
-def deck_head(header: str, netlist: str, vdd: float) -> str:
-    return f"""* LOUPE trim search
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT}/netlist/loupe_channel.spice"
-.include "{ROOT}/benches/sensor.spice"
-.include "{KIT_CELLS}"
-
-.param q     = 0
-.param code  = 64
-.param calon = 1
-.param vtdif = 0
-.param hit   = 0
-
-vdd    vdd   0     {vdd}
-vhv    hv    0     5
-vvt1   vt1s  0     {LINE_LEVEL}
-rvt1   vt1s  vt1   1k
-cvt1   vt1   0     1p
-vvt2   vt2s  0     {{{LINE_LEVEL} - vtdif}}
-rvt2   vt2s  vt2   1k
-cvt2   vt2   0     1p
-vcal   cals  0     {{calon*{vdd}}}
-rcal   cals  cal   1k
-vhit   hits  0     {{hit*{vdd}}}
-rhit   hits  hiten 1k
-""" + "".join(f"vc{bit}    c{bit}s   0     {{{vdd}*(floor(code/{2**bit}) - 2*floor(code/{2**(bit+1)}))}}\n"
-              f"rc{bit}    c{bit}s   code{bit} 1k\n" for bit in range(7)) + f"""
-xch   vdd 0 in vt1 vt2 cal code0 code1 code2 code3 code4 code5 code6 hiten
-+     hitout comp loupe_channel
-xsen  in hv loupe_sensor
-xinj  in step loupe_inject
-vstep step 0 pwl 0 0 1u 0 1.001u {{q*{ELECTRON}/{INJECTION_FARAD}}}
-"""
+DECK = ROOT / "benches" / "trim_search.sp"
+FIELD = re.compile(r"@([A-Z_0-9]+)@")
 
 
-def gains_deck(header: str, netlist: str, vdd: float) -> str:
-    """Nominal gains at this corner: mismatch off, code 64, hits enabled."""
-    return deck_head(header, netlist, vdd) + f"""
-.param mc_mm_switch = 0
+def search_deck(header: str, netlist: str, vdd: float, low: float = 0.0, high: float = 1200.0,
+                steps: int = 9, channel: str | None = None, sensor: str | None = None,
+                cells: str = KIT_CELLS, template: Path = DECK) -> str:
+    """The search deck of benches/ with its paths and numbers filled in."""
+    values = {
+        "HEADER": header,
+        "NETLIST": netlist,
+        "CHANNEL": channel or str(ROOT / "netlist" / "loupe_channel.spice"),
+        "SENSOR": sensor or str(ROOT / "benches" / "sensor.spice"),
+        "CELLS": cells,
+        "VDD": f"{vdd:g}",
+        "HALF": f"{vdd / 2:g}",
+        "LINE": f"{LINE_LEVEL:g}",
+        "VT_STEP": f"{VT_STEP:g}",
+        "TARGET": f"{TARGET_ELECTRONS:g}",
+        "VOLTS_PER_E": f"{ELECTRON / INJECTION_FARAD:.7g}",
+        "SPAN": f"{TRIP_SPAN:g}",
+        "SPAN2": f"{2 * TRIP_SPAN:g}",
+        "TRIP_STEPS": str(TRIP_STEPS),
+        "Q_LOW": f"{low:g}",
+        "Q_HIGH": f"{high:g}",
+        "Q_STEPS": str(steps),
+    }
+    text = template.read_text()
+    unknown = sorted(set(FIELD.findall(text)) - set(values))
+    if unknown:
+        raise TrimError(f"{template.name} has unknown fields {', '.join(unknown)}")
+    return FIELD.sub(lambda match: values[match.group(1)], text)
 
-.control
-alterparam calon = 0
-alterparam hit = 0
-reset
-op
-let rest_zero = v(xch.dp) - v(xch.dn)
-print rest_zero
-alterparam vtdif = {VT_STEP}
-reset
-op
-let rest_step = v(xch.dp) - v(xch.dn)
-print rest_step
-alterparam vtdif = 0
-alterparam hit = 1
-alterparam q = 2000
-reset
-tran 2n 2.5u
-let vdisc = v(xch.dp) - v(xch.dn)
-meas tran pulse_base find vdisc at = 0.99u
-meas tran pulse_peak max vdisc from = 1u to = 2.5u
-.endc
-.end
-"""
+
+# --- Checks -----------------------------------------------------------------
+
+def rail_code(code: float) -> int:
+    """1 when the search ended at either end of the DAC, where the offset may lie beyond the range."""
+    if code != round(code) or not 0 <= code <= 127:
+        raise TrimError(f"trim code {code:g} is not a 7-bit code")
+    return int(code in (0, 127))
 
 
-def search_deck(header: str, netlist: str, vdd: float, threshold_volts: float, low: float,
-                high: float, steps: int) -> str:
-    """SAR over the seven bits at cal = 1, then the trip points and the threshold in charge."""
-    half = vdd / 2
-    return deck_head(header, netlist, vdd) + f"""
-.control
-set code = 0
-set bit = 64
-while $bit ge 1
-  let trial = $code + $bit
-  set trial_text = "$&trial"
-  alterparam code = $trial_text
-  reset
-  op
-  if v(comp) gt {half}
-    set code = $trial_text
-  end
-  let next = floor($bit / 2)
-  set bit = "$&next"
-end
-let trim_code = $code
-print trim_code
+def worst_trip(untrimmed: float, trimmed: float) -> float:
+    """The trip point farthest from zero, which must stay inside the bisection span."""
+    return max(abs(untrimmed), abs(trimmed))
 
-* Trip point in line volts at code 64 and at the trimmed code, cal = 0, found
-* by bisection on vt1 - vt2 (a DC sweep through the comparator is far slower).
-* The bisection runs on vt1 - vt2 + span, because a shell variable of ngspice
-* loses a leading minus sign. Each step is copied into a shell variable before
-* the analysis, since a vector belongs to the plot that was current.
-alterparam calon = 0
-foreach trimmed 0 1
-  if $trimmed eq 0
-    alterparam code = 64
-  else
-    alterparam code = $code
-  end
-  set low = 0
-  set high = {2 * TRIP_SPAN}
-  set step = 0
-  while $step lt {TRIP_STEPS}
-    let middle = ($low + $high) / 2
-    let shifted = middle - {TRIP_SPAN}
-    set middle_text = "$&middle"
-    alterparam vtdif = $&shifted
-    reset
-    op
-    if v(comp) gt {half}
-      set low = $middle_text
-    else
-      set high = $middle_text
-    end
-    let next = $step + 1
-    set step = "$&next"
-  end
-  if $trimmed eq 0
-    let trip_untrimmed = ($low + $high) / 2 - {TRIP_SPAN}
-    print trip_untrimmed
-  else
-    let trip_trimmed = ($low + $high) / 2 - {TRIP_SPAN}
-    print trip_trimmed
-  end
-end
 
-* Smallest charge that fires the whole channel at the fixed lines
-alterparam vtdif = {threshold_volts}
-alterparam hit = 1
-set low = {low}
-set high = {high}
-set step = 0
-while $step lt {steps}
-  let middle = ($low + $high) / 2
-  set middle_text = "$&middle"
-  alterparam q = $middle_text
-  reset
-  tran 2n 2.5u
-  meas tran fired max v(comp) from = 1u to = 2.5u
-  if fired gt {half}
-    set high = $middle_text
-  else
-    set low = $middle_text
-  end
-  let next = $step + 1
-  set step = "$&next"
-end
-let threshold_e = ($low + $high) / 2
-let bracket_low = $low
-let bracket_high = $high
-print threshold_e bracket_low bracket_high
-.endc
-.end
-"""
+def check_brackets(values: dict[str, float], low: float, high: float) -> None:
+    if values["bracket_low"] <= low or values["bracket_high"] >= high:
+        raise TrimError(f"the threshold lies outside the searched {low:g} to {high:g} e-")
+    edge = TRIP_SPAN * (1 - 2.0 ** (1 - TRIP_STEPS))
+    if worst_trip(values["trip_untrimmed"], values["trip_trimmed"]) > edge:
+        raise TrimError(f"a trip point lies outside +-{TRIP_SPAN * 1e3:g} mV of line difference")
+
+
+def figures(values: dict[str, float], low: float = 0.0, high: float = 1200.0) -> dict[str, float]:
+    """Sign-off figures from the values that the search deck printed."""
+    gains = Gains(values["charge_gain"], values["line_gain"])
+    if gains.charge_v_per_e <= 0 or gains.line_v_per_v <= 0:
+        raise TrimError(f"gains must be positive: {gains}")
+    check_brackets(values, low, high)
+    return {
+        "charge_gain_uv_per_e": gains.charge_v_per_e * 1e6,
+        "line_gain": gains.line_v_per_v,
+        "trim_code": values["trim_code"],
+        "rail_code": rail_code(values["trim_code"]),
+        "offset_untrimmed_e": electrons(values["trip_untrimmed"], gains),
+        "offset_trimmed_e": electrons(values["trip_trimmed"], gains),
+        "threshold_e": values["threshold_e"],
+    }
+
+
+PRINTED = ["line_gain", "charge_gain", "trim_code", "trip_untrimmed", "trip_trimmed", "threshold_e",
+           "bracket_low", "bracket_high"]
 
 
 # --- Search -----------------------------------------------------------------
@@ -253,39 +172,15 @@ def main() -> int:
         return 2
 
     try:
-        deck = folder / "gains.sp"
-        deck.write_text(gains_deck(header, netlist, vdd))
-        text = run_ngspice(deck)
-        values = printed_values(text, ["rest_zero", "rest_step", "pulse_base", "pulse_peak"])
-        gains = Gains((values["pulse_peak"] - values["pulse_base"]) / 2000.0,
-                      (values["rest_zero"] - values["rest_step"]) / VT_STEP)
-        if gains.charge_v_per_e <= 0 or gains.line_v_per_v <= 0:
-            raise TrimError(f"gains must be positive: {gains}")
-
-        deck = folder / "search.sp"
-        deck.write_text(search_deck(header, netlist, vdd, gains.threshold_volts,
-                                    low=0.0, high=1200.0, steps=9))
-        text = run_ngspice(deck)
-        values = printed_values(text, ["trim_code", "trip_untrimmed", "trip_trimmed", "threshold_e",
-                                       "bracket_low", "bracket_high"])
+        deck = folder / "trim_search.sp"
+        deck.write_text(search_deck(header, netlist, vdd))
+        result = figures(printed_values(run_ngspice(deck), PRINTED))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    if values["bracket_low"] <= 0.0 or values["bracket_high"] >= 1200.0:
-        print("trim: the threshold lies outside the searched 0 to 1200 e-", file=sys.stderr)
-        return 1
-    edge = TRIP_SPAN * (1 - 2.0 ** (1 - TRIP_STEPS))
-    if max(abs(values["trip_untrimmed"]), abs(values["trip_trimmed"])) > edge:
-        print(f"trim: a trip point lies outside +-{TRIP_SPAN * 1e3:g} mV of line difference", file=sys.stderr)
-        return 1
-
-    print(f"charge_gain_uv_per_e = {gains.charge_v_per_e * 1e6:.6g}")
-    print(f"line_gain = {gains.line_v_per_v:.6g}")
-    print(f"trim_code = {values['trim_code']:.0f}")
-    print(f"offset_untrimmed_e = {electrons(values['trip_untrimmed'], gains):.6g}")
-    print(f"offset_trimmed_e = {electrons(values['trip_trimmed'], gains):.6g}")
-    print(f"threshold_e = {values['threshold_e']:.6g}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,28 +1,109 @@
 # ----------------------------------------------------------------------------
-# test_trim.py    Figures and output parsing of the trim search
+# test_trim.py    Trim search deck, figures and output parsing
 # ----------------------------------------------------------------------------
+
+import re
+import shutil
+from pathlib import Path
 
 import pytest
 
-from loupe.trim import Gains, TrimError, electrons, printed_values, search_deck
+from loupe.trim import (PRINTED, Gains, TrimError, check_brackets, electrons, figures,
+                        printed_values, rail_code, run_ngspice, search_deck, worst_trip)
+
+CASES = Path(__file__).parent / "cases"
+STUB = CASES / "stub_channel.spice"
+EMPTY = CASES / "empty.spice"
+
+# stub_channel.spice: offset 10.3 mV, step 1 mV a code about code 63.5, half a
+# step while cal = 1, line gain 1.7, charge gain 30 x e / (100 + 1.7) fF
+OFFSET = 10.3e-3
+STEP = 1e-3
+HALF = 0.5e-3
+LINE_GAIN = 1.7
+CHARGE_GAIN = 30 * 1.602177e-19 / 101.7e-15
 
 
-def test_threshold_volts_for_400_electrons():
-    gains = Gains(charge_v_per_e=40e-6, line_v_per_v=1.7)
-    assert gains.threshold_volts == pytest.approx(400 * 40e-6 / 1.7)
+def stub_search(tmp_path, stub_text=None):
+    stub = STUB
+    if stub_text is not None:
+        stub = tmp_path / "stub_channel.spice"
+        stub.write_text(stub_text)
+    deck = tmp_path / "trim_search.sp"
+    deck.write_text(search_deck(str(EMPTY), str(EMPTY), 1.8, channel=str(stub), cells=str(EMPTY)))
+    return printed_values(run_ngspice(deck), PRINTED)
 
 
-def test_electrons_inverts_threshold_volts():
-    gains = Gains(charge_v_per_e=40e-6, line_v_per_v=1.7)
-    assert electrons(gains.threshold_volts, gains) == pytest.approx(400.0)
-    assert electrons(-2e-3, gains) == pytest.approx(-2e-3 * 1.7 / 40e-6)
+# --- Search against the stub --------------------------------------------------
+
+@pytest.fixture(scope="module")
+def stub_values(tmp_path_factory):
+    return stub_search(tmp_path_factory.mktemp("stub"))
 
 
-def test_electrons_scales_with_gain_the_right_way():
-    weak = Gains(charge_v_per_e=20e-6, line_v_per_v=1.7)
-    strong = Gains(charge_v_per_e=40e-6, line_v_per_v=1.7)
-    assert electrons(5e-3, weak) == pytest.approx(2 * electrons(5e-3, strong))
+def test_stub_gains(stub_values):
+    assert stub_values["line_gain"] == pytest.approx(LINE_GAIN, rel=1e-3)
+    assert stub_values["charge_gain"] == pytest.approx(CHARGE_GAIN, rel=0.01)
 
+
+def test_stub_search_ends_at_the_last_firing_code(stub_values):
+    # largest code with offset - step (code - 63.5) + half > 0
+    assert stub_values["trim_code"] == 74
+
+
+def test_stub_trip_points(stub_values):
+    assert stub_values["trip_untrimmed"] == pytest.approx((OFFSET - 0.5 * STEP) / LINE_GAIN, abs=5e-6)
+    assert stub_values["trip_trimmed"] == pytest.approx((OFFSET - 10.5 * STEP) / LINE_GAIN, abs=5e-6)
+
+
+def test_stub_threshold_in_electrons(stub_values):
+    residual = OFFSET - 10.5 * STEP
+    assert stub_values["threshold_e"] == pytest.approx(400 - residual / CHARGE_GAIN, abs=2.5)
+    result = figures(stub_values)
+    assert result["rail_code"] == 0
+    assert result["offset_untrimmed_e"] == pytest.approx((OFFSET - 0.5 * STEP) / CHARGE_GAIN, rel=0.01)
+
+
+def test_stub_search_at_the_rail(tmp_path):
+    text = STUB.read_text().replace(".param offset       = 10.3m", ".param offset       = 70m")
+    values = stub_search(tmp_path, text)
+    assert values["trim_code"] == 127
+    assert figures(values)["rail_code"] == 1
+
+
+def test_stub_search_below_the_range(tmp_path):
+    text = STUB.read_text().replace(".param offset       = 10.3m", ".param offset       = -70m")
+    values = stub_search(tmp_path, text)
+    assert values["trim_code"] == 0
+    assert figures(values)["rail_code"] == 1
+
+
+# --- Deck text ---------------------------------------------------------------
+
+def test_search_deck_fills_every_field():
+    deck = search_deck("header.spice", "cells.spice", 1.7)
+    assert not re.search(r"@[A-Z_0-9]+@", deck)
+    assert '.include "header.spice"' in deck
+    assert "vdd    vdd   0     1.7" in deck
+    assert "if v(comp) gt 0.85" in deck
+
+
+def test_search_deck_keeps_a_bit_that_fires():
+    deck = search_deck("h", "n", 1.8)
+    keep = re.search(r"if v\(comp\) gt 0\.9\n\s+set code = \$trial_text", deck)
+    assert keep, "the search must keep a bit when the channel fires"
+    assert "set bit = 64" in deck
+    assert "let next = floor($bit / 2)" in deck
+
+
+def test_search_deck_unknown_field_fails(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\nvdd vdd 0 @VDD@\nr1 a 0 @MISSING@\n.end\n")
+    with pytest.raises(TrimError, match="MISSING"):
+        search_deck("h", "n", 1.8, template=template)
+
+
+# --- ngspice output ------------------------------------------------------------
 
 def test_printed_values_reads_measure_lines():
     text = "pulse_peak          =  9.067810e-02 at=  1.225480e-06\nrest_zero = -2.5e-3\n"
@@ -44,8 +125,88 @@ def test_printed_values_garbled_fails():
         printed_values("threshold_e = 4x0\n", ["threshold_e"])
 
 
-def test_search_deck_runs_seven_bits_msb_first():
-    deck = search_deck("header.spice", "cells.spice", 1.8, 9e-3, low=0.0, high=1200.0, steps=9)
-    assert "set bit = 64" in deck
-    assert "while $bit ge 1" in deck
-    assert "alterparam vtdif = 0.009" in deck
+def test_printed_values_not_finite_fails():
+    with pytest.raises(TrimError, match="non-finite"):
+        printed_values("threshold_e = nan\n".replace("nan", "1e999"), ["threshold_e"])
+
+
+def test_truncated_ngspice_output_fails(tmp_path):
+    stub = tmp_path / "stub_channel.spice"
+    text = STUB.read_text()
+    stub.write_text(text[: text.index("bnet")])
+    deck = tmp_path / "trim_search.sp"
+    deck.write_text(search_deck(str(EMPTY), str(EMPTY), 1.8, channel=str(stub), cells=str(EMPTY)))
+    with pytest.raises(TrimError):
+        printed_values(run_ngspice(deck), PRINTED)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    deck = tmp_path / "trim_search.sp"
+    deck.write_text("title\n.end\n")
+    with pytest.raises((TrimError, FileNotFoundError)):
+        run_ngspice(deck)
+
+
+# --- Figures -------------------------------------------------------------------
+
+def test_threshold_volts_for_400_electrons():
+    gains = Gains(charge_v_per_e=40e-6, line_v_per_v=1.7)
+    assert gains.threshold_volts == pytest.approx(400 * 40e-6 / 1.7)
+
+
+def test_electrons_inverts_threshold_volts():
+    gains = Gains(charge_v_per_e=40e-6, line_v_per_v=1.7)
+    assert electrons(gains.threshold_volts, gains) == pytest.approx(400.0)
+    assert electrons(-2e-3, gains) == pytest.approx(-2e-3 * 1.7 / 40e-6)
+
+
+def test_electrons_scales_with_gain_the_right_way():
+    weak = Gains(charge_v_per_e=20e-6, line_v_per_v=1.7)
+    strong = Gains(charge_v_per_e=40e-6, line_v_per_v=1.7)
+    assert electrons(5e-3, weak) == pytest.approx(2 * electrons(5e-3, strong))
+
+
+@pytest.mark.parametrize("code, rail", [(0, 1), (127, 1), (1, 0), (64, 0), (126, 0)])
+def test_rail_code(code, rail):
+    assert rail_code(code) == rail
+
+
+@pytest.mark.parametrize("code", [128, -1, 63.5])
+def test_rail_code_rejects_other_values(code):
+    with pytest.raises(TrimError):
+        rail_code(code)
+
+
+@pytest.mark.parametrize("untrimmed, trimmed", [(0.08, -0.001), (-0.001, 0.08), (-0.08, 0.001), (0.001, -0.08)])
+def test_worst_trip_in_both_orders(untrimmed, trimmed):
+    assert worst_trip(untrimmed, trimmed) == pytest.approx(0.08)
+
+
+def brackets(**changes):
+    values = {"bracket_low": 400.0, "bracket_high": 402.0, "trip_untrimmed": 0.005, "trip_trimmed": 0.0001}
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("changes", [{"trip_untrimmed": 0.0999999}, {"trip_trimmed": 0.0999999},
+                                     {"trip_untrimmed": -0.0999999}, {"trip_trimmed": -0.0999999}])
+def test_trip_at_the_span_edge_fails_in_either_order(changes):
+    with pytest.raises(TrimError, match="trip point"):
+        check_brackets(brackets(**changes), 0.0, 1200.0)
+
+
+@pytest.mark.parametrize("changes", [{"bracket_low": 0.0}, {"bracket_high": 1200.0}])
+def test_threshold_at_either_bracket_end_fails(changes):
+    with pytest.raises(TrimError, match="outside"):
+        check_brackets(brackets(**changes), 0.0, 1200.0)
+
+
+def test_figures_reject_a_negative_gain():
+    values = dict(brackets(), line_gain=-1.7, charge_gain=40e-6, trim_code=70, threshold_e=401.0)
+    with pytest.raises(TrimError, match="positive"):
+        figures(values)
+
+
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice"), "the trim tests need ngspice"
