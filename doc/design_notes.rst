@@ -110,11 +110,18 @@ samples fell to about 4 %.
 11. Discriminator offset
 ========================
 
-The discriminator trips where its sum node sits near 1.1 V while the mirror
-diode that feeds it sits near 0.5 V, so the mirror devices run at different
-drain voltages and give a systematic offset of -6 mV at tt and -11 mV at ff.
-A cascoded mirror removed most of it but slowed the comparator beyond 80 ns at
-ss, so the first cut stays, and the offset is taken by the trim range.
+The first discriminator tripped where its sum node sat near 1.1 V while the
+NMOS mirror diode that fed it sat near 0.5 V, so the mirror devices ran at
+different drain voltages and gave a systematic offset of -6.6 mV at tt and
+-10.9 mV at ff, 70 C. A cascoded mirror removed most of it but slowed the
+comparator beyond 80 ns at ss. The OTA is now a single-mirror pair: xinn
+feeds an lvt PMOS diode (xload) and the copy (xcopy) works straight into sum
+against xinp. The gain device xamp runs at the current density of xload, so
+sum trips at the level of the load node, and both the pair and the mirror see
+equal drain voltages. The systematic offset is -0.26, -0.09 and -0.45 mV at
+tt, ss_cold and ff_hot (benches/disc.sp). The lvt mirror devices are 2 x 6 um
+in strong inversion, where their transconductance is a third of the pair's,
+and keep the pair out of triode at ss, 1.7 V, 0 C.
 
 12. Reference tracking that loaded the CSA
 ==========================================
@@ -133,3 +140,63 @@ took minutes, so the trim search finds trip points by bisection on operating
 points. Inside a control loop a vector belongs to the plot that was current
 when it was made, so values are copied into shell variables before each new
 analysis, and a shell variable loses a leading minus sign.
+
+14. Trim range of long followers
+================================
+
+Followers of 5 x 10 um, sized for matching, ran in moderate inversion, where
+the level shift per step is larger than n Ut. The trim covered +-64 mV with
+steps of 0.94 to 1.15 mV at ss_cold, above the 0.9 mV allowed. Followers of
+20 x 2.5 um keep the same 50 um2 in weak inversion and give +-48.6 mV with
+steps of 0.71 to 0.88 mV at ss_cold (benches/trim_core.sp). Their
+differential offset with the fixed sources is 1.96 mV rms (20 seeds, ss_cold).
+
+15. Trim settling with long fixed sources
+=========================================
+
+Fixed sources and reference made of 1 x 8 um fingers, like the DAC unit,
+halved their mismatch but loaded the ib node with four times the gate area.
+The level shift at code 0 then took 35 us at ss_cold to settle within 0.3 mV
+after a 1 us supply ramp, later than the search starts. The 1 x 2 um fingers
+were kept (18.6 us at ss_cold, 14.6 us at tt), because their share of the
+follower offset is only about 1.2 mV rms.
+
+16. Truncation residual of the search
+=====================================
+
+A fixed current on one follower only moves the transfer, and the search then
+ends half a step further, so the residual still lies between 0 and one step.
+The shift must act during the search alone. One more DAC unit is steered into
+outp while cal = 1 (xhalf, xswh), which raises the level by half a step because
+a code step moves one unit from one follower to the other. The trim core has
+a cal port for it.
+
+17. Discriminator output level across corners
+=============================================
+
+With the sum node held at the level of the lvt load, the gate node rested at
+0.74 V at ff, 70 C, where the detector inverter drew 2.6 uA and tripped 17 mV
+off. The detector is now xdet, a copy of xamp driven from the gate node
+against a sink at the same current density, so hitb falls where gate crosses
+the level that balances xamp, at every supply and corner. An lvt PMOS
+follower on sum narrowed the dead band and was faster, but its leakage at ff,
+70 C gave -1.5 mV of offset, so the standard device stays.
+
+18. Discriminator mirror at ss, 1.7 V, 0 C
+==========================================
+
+Standard-threshold mirror devices of 2 x 2 um put the load node at 0.64 V at
+ss_cold, the pair left saturation, and the 600 e- pulse no longer fired. The
+lvt devices in strong inversion of note 11 sit near 1.1 V there. With the
+first lvt mirror of 1 x 3 um the random offset was 5.1 mV rms at ss_cold
+(20 seeds), so the mirror grew to 2 x 6 um.
+
+19. Measures in repeated runs
+=============================
+
+In benches/disc.sp a measure on a vector made by let read the vector of the
+first transient in the second one, and the trip points of the second run came
+out 2 mV wrong. The switching also kicks the discriminator inputs back, so
+the trip points are read from the stimulus and mapped through the trim core's
+gain, which is taken away from the trip.
+
