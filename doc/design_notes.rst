@@ -118,10 +118,14 @@ comparator beyond 80 ns at ss. The OTA is now a single-mirror pair: xinn
 feeds an lvt PMOS diode (xload) and the copy (xcopy) works straight into sum
 against xinp. The gain device xamp runs at the current density of xload, so
 sum trips at the level of the load node, and both the pair and the mirror see
-equal drain voltages. The systematic offset is -0.26, -0.09 and -0.45 mV at
-tt, ss_cold and ff_hot (benches/disc.sp). The lvt mirror devices are 2 x 6 um
-in strong inversion, where their transconductance is a third of the pair's,
-and keep the pair out of triode at ss, 1.7 V, 0 C.
+equal drain voltages. The systematic offset is -0.27, -0.08 and -0.43 mV at
+tt, ss_cold and ff_hot, and the random offset 3.4 mV rms at ss_cold over 20
+seeds (benches/disc.sp). The lvt mirror devices are 2 x 6 um in strong
+inversion, where their transconductance is a fraction of the pair's, and keep
+the pair out of triode at ss, 1.7 V, 0 C. The comparator is slower than the
+first cut: the 600 e- pulse of the bench fires 329, 359 and 296 ns after its
+start at tt, ss_cold and ff_hot, against 267, 347 and 223 ns, and one seed of
+20 at ss_cold does not fire there.
 
 12. Reference tracking that loaded the CSA
 ==========================================
@@ -199,4 +203,24 @@ first transient in the second one, and the trip points of the second run came
 out 2 mV wrong. The switching also kicks the discriminator inputs back, so
 the trip points are read from the stimulus and mapped through the trim core's
 gain, which is taken away from the trip.
+
+20. Discriminator input pair against the shaping
+================================================
+
+An input pair of 6 x 2 um doubled the gate load on the follower outputs and
+moved the peaking time at tt from 273 to 293 ns, so the pair stays 6 x 1 um.
+The 50 um2 followers of note 14 load the shaper2 outputs as well. They add
+5 ns of peaking at tt but 51 ns at ss_cold (339 to 391 ns), where followers
+of 8 x 2 um added none. Standard-threshold followers of 8 x 2 um, which would
+match as well, leave the DAC no headroom at ss_cold. This is open, and the
+defined second pole of shaper2 has to include this load.
+
+21. Charge threshold at ff_hot
+==============================
+
+After the trim the DC residual is centred (mean +1.4, +0.6 and +5.8 e- at tt,
+ss_cold and ff_hot), but the smallest charge that fires is 455, 455 and
+545 e- on average against 400 e- (benches/trim_search.sp, 20 seeds). The
+excess is the overdrive that the comparator needs on a 250 ns pulse, about
+3 mV at tt and ss_cold and 8 mV at ff_hot. Its cause at ff_hot is not found.
 

@@ -24,8 +24,8 @@ xnbias   nbias   nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=2     l=
 * the pair and the mirror see equal drain voltages. The lvt loads in strong
 * inversion keep the pair out of triode at ss, 1.7 V, 0 C.
 xtail    tail    nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=12     l=4     nf=6    ad=1.16   as=1.16   pd=10.32  ps=10.32
-xinp     sum     inp     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=2     nf=2    ad=0.87   as=1.74   pd=6.58   ps=13.16
-xinn     load    inn     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=2     nf=2    ad=0.87   as=1.74   pd=6.58   ps=13.16
+xinp     sum     inp     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=1     nf=2    ad=0.87   as=1.74   pd=6.58   ps=13.16
+xinn     load    inn     tail    vss     sky130_fd_pr__nfet_01v8      w=6     l=1     nf=2    ad=0.87   as=1.74   pd=6.58   ps=13.16
 xload    load    load    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=2     l=6             ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcopy    sum     load    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=2     l=6             ad=0.58   as=0.58   pd=4.58   ps=4.58
 
