@@ -5,7 +5,7 @@ LOUPE disc: offset, hysteresis, speed and current of the discriminator
 * ------------------------------------------------------------------------------
 * The differential input is applied at the trim core's inputs, which sit at the
 * shaper2 output level, and every figure is read at the discriminator's own
-* inputs (dp, dn). Trip points come from ramps of 0.25 mV/us, up and then down.
+* inputs (dp, dn). Trip points come from ramps of 0.0625 mV/us, up and then down.
 * The pulse run is the 600 e- pulse against a 400 e- threshold at a charge gain
 * of 44 uV/e-, both at the trim core's inputs: 17.6 mV below the trip point
 * found at cal = 1 at rest, then a CR-RC2 pulse of 26.4 mV peaking 250 ns
@@ -15,7 +15,7 @@ LOUPE disc: offset, hysteresis, speed and current of the discriminator
 .param calon = 0
 .param level = 0.75
 .param span  = 20m
-.param ramp  = 160u
+.param ramp  = 640u
 .param rest  = -17.6m
 .param peak  = 26.4m
 .param tau   = 125n
@@ -70,17 +70,17 @@ print disc_current_ua
 alterparam mode = 1
 alterparam calon = 1
 reset
-tran 20n 320u
+tran 50n 1280u
 meas tran cal_rise_at when v(hit) = {vdd/2} rise = 1 from = 10u
-meas tran cal_fall_at when v(hit) = {vdd/2} fall = 1 from = 160u
+meas tran cal_fall_at when v(hit) = {vdd/2} fall = 1 from = 640u
 meas tran cal_rise_vd find v(vd) at = cal_rise_at
 meas tran cal_fall_vd find v(vd) at = cal_fall_at
 meas tran cal_low_p find v(dp) at = 20u
 meas tran cal_low_n find v(dn) at = 20u
 meas tran cal_low_vd find v(vd) at = 20u
-meas tran cal_high_p find v(dp) at = 140u
-meas tran cal_high_n find v(dn) at = 140u
-meas tran cal_high_vd find v(vd) at = 140u
+meas tran cal_high_p find v(dp) at = 560u
+meas tran cal_high_n find v(dn) at = 560u
+meas tran cal_high_vd find v(vd) at = 560u
 let cal_gain = ((cal_high_p - cal_high_n) - (cal_low_p - cal_low_n)) / (cal_high_vd - cal_low_vd)
 let cal_rise = cal_low_p - cal_low_n + cal_gain * (cal_rise_vd - cal_low_vd)
 let cal_fall = cal_low_p - cal_low_n + cal_gain * (cal_fall_vd - cal_low_vd)
@@ -93,17 +93,17 @@ set offset_text = "$&offset_raised"
 
 alterparam calon = 0
 reset
-tran 20n 320u
+tran 50n 1280u
 meas tran run_rise_at when v(hit) = {vdd/2} rise = 1 from = 10u
-meas tran run_fall_at when v(hit) = {vdd/2} fall = 1 from = 160u
+meas tran run_fall_at when v(hit) = {vdd/2} fall = 1 from = 640u
 meas tran run_rise_vd find v(vd) at = run_rise_at
 meas tran run_fall_vd find v(vd) at = run_fall_at
 meas tran run_low_p find v(dp) at = 20u
 meas tran run_low_n find v(dn) at = 20u
 meas tran run_low_vd find v(vd) at = 20u
-meas tran run_high_p find v(dp) at = 140u
-meas tran run_high_n find v(dn) at = 140u
-meas tran run_high_vd find v(vd) at = 140u
+meas tran run_high_p find v(dp) at = 560u
+meas tran run_high_n find v(dn) at = 560u
+meas tran run_high_vd find v(vd) at = 560u
 let run_gain = ((run_high_p - run_high_n) - (run_low_p - run_low_n)) / (run_high_vd - run_low_vd)
 let run_rise = run_low_p - run_low_n + run_gain * (run_rise_vd - run_low_vd)
 let run_fall = run_low_p - run_low_n + run_gain * (run_fall_vd - run_low_vd)

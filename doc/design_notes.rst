@@ -118,14 +118,16 @@ comparator beyond 80 ns at ss. The OTA is now a single-mirror pair: xinn
 feeds an lvt PMOS diode (xload) and the copy (xcopy) works straight into sum
 against xinp. The gain device xamp runs at the current density of xload, so
 sum trips at the level of the load node, and both the pair and the mirror see
-equal drain voltages. The systematic offset is -0.27, -0.08 and -0.43 mV at
-tt, ss_cold and ff_hot, and the random offset 3.4 mV rms at ss_cold over 20
-seeds (benches/disc.sp). The lvt mirror devices are 2 x 6 um in strong
-inversion, where their transconductance is a fraction of the pair's, and keep
-the pair out of triode at ss, 1.7 V, 0 C. The comparator is slower than the
-first cut: the 600 e- pulse of the bench fires 329, 359 and 296 ns after its
-start at tt, ss_cold and ff_hot, against 267, 347 and 223 ns, and one seed of
-20 at ss_cold does not fire there.
+equal drain voltages. The systematic offset is -0.30, -0.10 and -1.14 mV at
+tt, ss_cold and ff_hot, from ramps of 0.0625 mV/us (benches/disc.sp). At
+ff_hot it misses the 1 mV aimed at; it grew from -0.43 mV when the detector
+of note 17 moved lower in the dead band, which points at follower leakage at
+70 C, and it is not yet removed. The random offset is 3.4 mV rms at ss_cold
+over 20 seeds (with the lvt detector of note 17). The lvt mirror devices are
+2 x 6 um in strong inversion, where their transconductance is a fraction of
+the pair's, and keep the pair out of triode at ss, 1.7 V, 0 C. The 600 e-
+pulse of the bench fires 297, 339 and 251 ns after its start at tt, ss_cold
+and ff_hot, against 267, 347 and 223 ns for the first cut.
 
 12. Reference tracking that loaded the CSA
 ==========================================
@@ -180,11 +182,15 @@ a cal port for it.
 
 With the sum node held at the level of the lvt load, the gate node rested at
 0.74 V at ff, 70 C, where the detector inverter drew 2.6 uA and tripped 17 mV
-off. The detector is now xdet, a copy of xamp driven from the gate node
-against a sink at the same current density, so hitb falls where gate crosses
-the level that balances xamp, at every supply and corner. An lvt PMOS
-follower on sum narrowed the dead band and was faster, but its leakage at ff,
-70 C gave -1.5 mV of offset, so the standard device stays.
+off. The detector is now xdet, a PMOS from vdd driven by the gate node against
+a 100 nA sink, so its trip level is referred to vdd like the sum node. An lvt
+xdet, a copy of xamp, tripped only where the NMOS follower had lifted gate
+close to vdd, which at ff, 70 C needed a large deficit current: the charge
+that fired the channel after the trim was 545 e- on average against 400 e-.
+A standard-threshold xdet trips lower in the dead band, and the nominal
+charge threshold at ff_hot fell from 543 to 444 e-. An lvt PMOS follower on
+sum narrowed the dead band and was faster, but its leakage at ff, 70 C gave
+-1.5 mV of offset, so the standard device stays.
 
 18. Discriminator mirror at ss, 1.7 V, 0 C
 ==========================================
@@ -214,13 +220,3 @@ The 50 um2 followers of note 14 load the shaper2 outputs as well. They add
 of 8 x 2 um added none. Standard-threshold followers of 8 x 2 um, which would
 match as well, leave the DAC no headroom at ss_cold. This is open, and the
 defined second pole of shaper2 has to include this load.
-
-21. Charge threshold at ff_hot
-==============================
-
-After the trim the DC residual is centred (mean +1.4, +0.6 and +5.8 e- at tt,
-ss_cold and ff_hot), but the smallest charge that fires is 455, 455 and
-545 e- on average against 400 e- (benches/trim_search.sp, 20 seeds). The
-excess is the overdrive that the comparator needs on a 250 ns pulse, about
-3 mV at tt and ss_cold and 8 mV at ff_hot. Its cause at ff_hot is not found.
-

@@ -38,10 +38,11 @@ xsrcn    vdd     clamp   sum     vss     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=
 xsrcp    vss     clamp   sum     sum     sky130_fd_pr__pfet_01v8      w=0.42  l=0.6           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * output
-* xdet copies xamp from the gate side, so hitb falls where gate crosses the
-* level that balances xamp, in the middle of the follower dead band, at any
-* supply and corner. Its sink carries 100 nA while idle.
-xdet     hitb    gate    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=1.9           ad=0.122  as=0.122  pd=1.42   ps=1.42
+* xdet is referred to vdd like xamp, so hitb falls inside the follower dead
+* band at any supply and corner. It is a standard-threshold device, so that it
+* turns off well below the level where the NMOS follower holds gate at ff,
+* 70 C. Its sink carries 100 nA while idle.
+xdet     hitb    gate    vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1.9           ad=0.122  as=0.122  pd=1.42   ps=1.42
 xdetn    hitb    nbias   vss     vss     sky130_fd_pr__nfet_01v8      w=4     l=4     nf=2    ad=0.58   as=0.58   pd=5.16   ps=5.16
 xinvp    hit     hitb    vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.84  l=0.15          ad=0.244  as=0.244  pd=2.26   ps=2.26
 xinvn    hit     hitb    vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15          ad=0.122  as=0.122  pd=1.42   ps=1.42
