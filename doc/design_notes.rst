@@ -187,8 +187,10 @@ a 100 nA sink, so its trip level is referred to vdd like the sum node. An lvt
 xdet, a copy of xamp, tripped only where the NMOS follower had lifted gate
 close to vdd, which at ff, 70 C needed a large deficit current: the charge
 that fired the channel after the trim was 545 e- on average against 400 e-.
-A standard-threshold xdet trips lower in the dead band, and the nominal
-charge threshold at ff_hot fell from 543 to 444 e-. An lvt PMOS follower on
+A standard-threshold xdet trips lower in the dead band. Over 20 seeds the
+charge that fires the trimmed channel is now 427, 437 and 453 e- on average
+at tt, ss_cold and ff_hot, with the DC residual centred by note 16 (mean
++1.1, +1.0 and +5.7 e-). An lvt PMOS follower on
 sum narrowed the dead band and was faster, but its leakage at ff, 70 C gave
 -1.5 mV of offset, so the standard device stays.
 
