@@ -4,12 +4,13 @@
 # ------------------------------------------------------------------------------
 
 PYTHON   ?= python3
+PYTHON_EXE ?= $(shell command -v klayout-python || echo python3)
 IVERILOG ?= iverilog
 BUILD    := build/rtl
 
 RTL_SOURCES := rtl/loupe_ctrl_cosim.sv rtl/loupe_ctrl.sv
 
-.PHONY: setup rtl test calibrate signoff clean
+.PHONY: setup rtl layout test calibrate signoff clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -23,6 +24,12 @@ $(BUILD)/loupe_ctrl_cosim.vvp: $(RTL_SOURCES) | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# ---------------------------------------------------------------- drawn trim core
+layout: build/gds/loupe_trim.gds
+
+build/gds/loupe_trim.gds: layout/loupe_trim.py
+	$(PYTHON_EXE) layout/loupe_trim.py $@
 
 # ---------------------------------------------------------------- tests
 test: setup
