@@ -49,6 +49,8 @@ LAYERS = {
 # 0.215 um to its gate and every met1 riser clears its neighbour.
 
 SD          = 0.60                 # source or drain region width
+UNIT_DRAIN  = 0.30                 # array drain, kept small for the bit lines
+UNIT_SOURCE = 0.40                 # array source, wide enough to end an island
 PAD         = 0.68                 # gate pad and its gap, left of a diffusion
 ISLAND_GAP  = 1.00                 # between device islands in a row
 TAP_W       = 0.41
@@ -60,12 +62,12 @@ SPINE_W     = 0.34
 SPINE_PITCH = 0.80
 GRID        = 0.005
 
-NET_ORDER = (["vdd", "vss", "pg", "sense", "nb", "ib", "kick", "outp", "outn",
-              "inp", "inn"]
-             + ["bit%d" % i for i in range(7)]
+NET_ORDER = (["vdd", "outp", "vss", "bit6", "pg", "sense", "bit5", "nb", "ib", "kick", "inp",
+              "inn"]
+             + ["bit%d" % i for i in range(4, -1, -1)]
              + ["gatep%d" % i for i in range(7)]
              + ["gaten%d" % i for i in range(7)]
-             + ["code%d" % i for i in range(7)])
+             + ["code%d" % i for i in range(7)] + ["outn"])
 PORTS = (["vdd", "vss", "inp", "inn"] + ["code%d" % i for i in range(7)]
          + ["ib", "outp", "outn"])
 
@@ -85,6 +87,7 @@ def rect(layer, x0, y0, x1, y1):
 
 
 def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -92,9 +95,9 @@ def label(layer, text, x, y):
     top.shapes(index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
-def licon_column(x, y0, y1):
+def licon_column(x, y0, y1, count=0):
     """Contacts down a source or drain region, with its li1 strip."""
-    count = max(1, int((y1 - y0 - 0.12 + 0.17) / 0.34))
+    count = count or max(1, int((y1 - y0 - 0.12 + 0.17) / 0.34))
     first = (y0 + y1) / 2 - (count - 1) * 0.17
     for k in range(count):
         square("licon", x, first + 0.34 * k, 0.17)
@@ -109,8 +112,9 @@ def poly_contact(x, y):
 
 
 # ---------------------------------------------------------------- channels
-# A channel collects terminals (x, net, y of the mcon or None for a met3
-# drop) and is drawn once the row above it is known.
+# A channel collects terminals and is drawn once every spine is known. A
+# terminal is a riser (mcon at y, met1 up or down to the track), a via1 onto
+# a met1 line drawn elsewhere, or a via2 from met3 above.
 
 class Channel:
     def __init__(self):
@@ -118,30 +122,38 @@ class Channel:
         self.tracks = {}
         self.base = 0.0
 
-    def add(self, x, net, y=None):
-        self.terminals.append((x, net, y))
+    def add(self, x, net, y=None, kind="riser"):
+        self.terminals.append((x, net, y, kind if y is not None or kind != "riser" else "via2"))
 
     def nets(self):
-        present = {net for _, net, _ in self.terminals}
+        present = {terminal[1] for terminal in self.terminals}
         return [net for net in NET_ORDER if net in present]
 
-    def place(self, base):
+    def height(self, tracks):
+        return 0.5 + (tracks - 1) * TRACK_PITCH + 0.6
+
+    def place(self, base, tracks=0):
         self.base = base
-        for k, net in enumerate(self.nets()):
+        nets = self.nets()
+        if tracks and len(nets) > tracks:
+            sys.exit("channel at %.2f um needs %d tracks, %d allowed" % (base, len(nets), tracks))
+        for k, net in enumerate(nets):
             self.tracks[net] = base + 0.5 + k * TRACK_PITCH
-        return base + 0.5 + (len(self.tracks) - 1) * TRACK_PITCH + 0.6
+        return base + self.height(max(tracks, len(nets)))
 
     def draw(self, spines):
-        for x, net, y in self.terminals:
+        for x, net, y, kind in self.terminals:
             track = self.tracks[net]
-            if y is None:
+            if kind == "via2":
                 square("via2", x, track, 0.2)
                 continue
-            square("mcon", x, y, 0.17)
-            rect("met1", x - RISER_W / 2, y - 0.145, x + RISER_W / 2, track + 0.16)
+            if kind == "riser":
+                square("mcon", x, y, 0.17)
+                rect("met1", x - RISER_W / 2, min(y - 0.145, track - 0.16),
+                     x + RISER_W / 2, max(y + 0.145, track + 0.16))
             square("via1", x, track, 0.15)
         for net, track in self.tracks.items():
-            xs = [x for x, name, _ in self.terminals if name == net]
+            xs = [terminal[0] for terminal in self.terminals if terminal[1] == net]
             if net in spines:
                 xs.append(spines[net])
                 square("via2", spines[net], track, 0.2)
@@ -152,7 +164,8 @@ class Channel:
 
 def island(x, y, width, length, nets, gate, channel):
     """A row of fingers sharing diffusion, gates tied by a poly bar to a pad
-    at the left; returns the right edge of the diffusion."""
+    at the left, or for two fingers and two gate nets, one pad each side;
+    returns the right edge of the island."""
     fingers = len(nets) - 1
     left = x + PAD
     right = left + (fingers + 1) * SD + fingers * length
@@ -165,10 +178,32 @@ def island(x, y, width, length, nets, gate, channel):
         if k < fingers:
             gate_x = left + (k + 1) * SD + k * length
             rect("poly", gate_x, y - 0.13, gate_x + length, bar + 0.33)
-    rect("poly", x, bar, right - SD, bar + 0.33)
-    poly_contact(x + 0.165, bar + 0.165)
-    channel.add(x + 0.165, gate, bar + 0.165)
+    if isinstance(gate, str):
+        rect("poly", x, bar, right - SD, bar + 0.33)
+        pads = [(x + 0.165, gate)]
+    else:
+        rect("poly", x, bar, left + SD + length, bar + 0.33)
+        rect("poly", right - SD - length, bar, right + PAD, bar + 0.33)
+        pads = [(x + 0.165, gate[0]), (right + PAD - 0.165, gate[1])]
+        right += PAD
+    for pad_x, net in pads:
+        poly_contact(pad_x, bar + 0.165)
+        channel.add(pad_x, net, bar + 0.165)
     return right
+
+
+def stack(x, y):
+    """Contacts from li1 up to a met3 line at one point."""
+    square("mcon", x, y, 0.17)
+    square("via1", x, y, 0.15)
+    square("via2", x, y, 0.2)
+    rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect("met2", x - 0.15, y - 0.19, x + 0.15, y + 0.19)
+
+
+def island_width(width, length, nets, gate):
+    fingers = len(nets) - 1
+    return PAD * (1 if isinstance(gate, str) else 2) + (fingers + 1) * SD + fingers * length + ISLAND_GAP
 
 
 def finger_nets(drain, source, fingers):
@@ -182,7 +217,11 @@ def device_row(x, y, devices, channel, kind):
     start = x
     x += 1.2
     top_edge = y
-    for width, length, nets, gate in devices:
+    for device in devices:
+        if isinstance(device, float):
+            x = max(x, device)
+            continue
+        width, length, nets, gate = device
         right = island(x, y, width, length, nets, gate, channel)
         top_edge = max(top_edge, y + width + 0.25 + 0.33)
         x = right + ISLAND_GAP
@@ -258,12 +297,29 @@ def check_map():
 check_map()
 channels = []
 unit_w, unit_l = UNIT
-island_w = 3 * SD + 2 * unit_l
+island_w = 2 * UNIT_DRAIN + UNIT_SOURCE + 2 * unit_l
 cell_pitch = TAP_W + TAP_GAP + island_w + TAP_GAP
 half_w = TAP_W + 4 * cell_pitch
 spine_nets = []          # filled after every channel is known
 SPINE_SLOTS = 40
 origin = SPINE_SLOTS * SPINE_PITCH + 1.0
+
+# Follower strip between the two halves of the array
+left_x0 = origin
+strip_x0 = left_x0 + half_w + 0.18 + 1.27
+fingers = []
+_, fl, fn = FOLLOWER
+order = "".join("AB" if k % 2 == 0 else "BA" for k in range(fn))
+groups = []
+for letter in order:
+    if groups and groups[-1][0] == letter:
+        groups[-1][1] += 1
+    else:
+        groups.append([letter, 1])
+strip_w = sum(0.2 + PAD + (n + 1) * SD + n * fl + 0.2 for _, n in groups) + 1.27 * (len(groups) - 1)
+right_x0 = strip_x0 + strip_w + 1.27 + 0.18
+array_right = right_x0 + half_w
+strip_centre = strip_x0 + strip_w / 2
 
 # Bottom row: NMOS mirror, start-up and the NMOS half of every driver
 channel_n = Channel()
@@ -304,24 +360,27 @@ channel_n.add(landing_x + 0.4, "sense")
 
 row_base = channel_n.place(row_top)
 
-# Second row: PMOS reference and fixed sources, drivers and switches
+# Second row: drivers, then the switches and fixed sources centred under the
+# follower strip, so outp and outn stay short, then the reference
 channel_p = Channel()
 channels.append(channel_p)
 w, l, f = FIXED
 half = f // 2
-devices = [(w, l, finger_nets("outp", "vdd", half), "ib"),
-           (w, l, finger_nets("outn", "vdd", half), "ib"),
-           (REFERENCE[0], REFERENCE[1], finger_nets("ib", "vdd", REFERENCE[2]), "ib"),
-           (LINE_TAP[0], LINE_TAP[1], finger_nets("nb", "vdd", LINE_TAP[2]), "ib"),
-           (w, l, finger_nets("outn", "vdd", f - half), "ib"),
-           (w, l, finger_nets("outp", "vdd", f - half), "ib"),
-           (LOGIC[0], LOGIC[1], ["kick", "vdd"], "sense")]
+devices = [(LOGIC[0], LOGIC[1], ["kick", "vdd"], "sense")]
 for bit in range(7):
     devices.append((LOGIC[0], LOGIC[1], ["gaten%d" % bit, "vdd"], "code%d" % bit))
     devices.append((LOGIC[0], LOGIC[1], ["gatep%d" % bit, "vdd"], "gaten%d" % bit))
-for bit in range(7):
-    devices.append((SWITCH[bit], SWITCH_L, ["outp", "bit%d" % bit], "gatep%d" % bit))
-    devices.append((SWITCH[bit], SWITCH_L, ["outn", "bit%d" % bit], "gaten%d" % bit))
+switches = [(SWITCH[bit], SWITCH_L, ["outp", "bit%d" % bit, "outn"], ("gatep%d" % bit, "gaten%d" % bit))
+            for bit in range(6, -1, -1)]
+centre_group = ([(w, l, finger_nets("outp", "vdd", half), "ib"),
+                 (w, l, finger_nets("outn", "vdd", half), "ib")]
+                + switches
+                + [(w, l, finger_nets("outn", "vdd", f - half), "ib"),
+                   (w, l, finger_nets("outp", "vdd", f - half), "ib")])
+devices.append(strip_centre - sum(island_width(*device) for device in centre_group) / 2)
+devices += centre_group
+devices += [(REFERENCE[0], REFERENCE[1], finger_nets("ib", "vdd", REFERENCE[2]), "ib"),
+            (LINE_TAP[0], LINE_TAP[1], finger_nets("nb", "vdd", LINE_TAP[2]), "ib")]
 row_top, p_end = device_row(origin, row_base + 0.3, devices, channel_p, "p")
 p_well_top = row_top + 0.2
 row_base = channel_p.place(row_top)
@@ -332,20 +391,6 @@ row_base = channel_p.place(row_top)
 # tied to pg on every terminal, so LVS drops them, and the one spare that
 # shares an island with a DAC unit is left out.
 
-left_x0 = origin
-strip_x0 = left_x0 + half_w + 0.18 + 1.27
-fingers = []
-_, fl, fn = FOLLOWER
-order = "".join("AB" if k % 2 == 0 else "BA" for k in range(fn))
-groups = []
-for letter in order:
-    if groups and groups[-1][0] == letter:
-        groups[-1][1] += 1
-    else:
-        groups.append([letter, 1])
-strip_w = sum(0.2 + PAD + (n + 1) * SD + n * fl + 0.2 for _, n in groups) + 1.27 * (len(groups) - 1)
-right_x0 = strip_x0 + strip_w + 1.27 + 0.18
-array_right = right_x0 + half_w
 
 
 def island_x(column):
@@ -358,8 +403,8 @@ tap_columns = [half_x0 + k * cell_pitch for half_x0 in (left_x0, right_x0) for k
 stripes = []
 for column in range(0, 16, 2):
     x = island_x(column)
-    stripes.append((x + SD, x + SD + unit_l))
-    stripes.append((x + 2 * SD + unit_l, x + 2 * SD + 2 * unit_l))
+    stripes.append((x + UNIT_DRAIN, x + UNIT_DRAIN + unit_l))
+    stripes.append((x + UNIT_DRAIN + UNIT_SOURCE + unit_l, x + island_w - UNIT_DRAIN))
 
 # ---------------------------------------------------------------- followers
 # Fingers alternate A B B A across the strip. Every group sits in its own
@@ -392,10 +437,29 @@ def followers(centre, channel):
 
 
 # Rows
-# The followers are centred on the middle channel and rise into the one above.
+# Bit 6 and bit 5 own whole columns of drains. Each column is one met3 line,
+# far above the poly stripes, and a met4 bar under the first active row joins
+# a bit's columns to its spine, so these drains need no track in any row. Channels mirror about the centre channel, which
+# also carries the follower nets, so every row keeps its mirror distance.
+
+ARRAY_TRACKS = 5
+CENTRE_TRACKS = ARRAY_TRACKS + 5
+COLUMN_NETS = ("bit6", "bit5")
+
+
+def drain_x(column):
+    x = island_x(column - column % 2)
+    return x + UNIT_DRAIN / 2 if column % 2 == 0 else x + island_w - UNIT_DRAIN / 2
+
+
+column_lines = {}
+for column in range(16):
+    nets = {slot_net(row, column) for row in range(16)}
+    if len(nets) == 1 and nets & set(COLUMN_NETS):
+        column_lines[drain_x(column)] = nets.pop()
 
 array_bottom = row_base
-middle_row = 9
+centre_row = 8
 for row in range(18):
     channel = Channel()
     channels.append(channel)
@@ -406,20 +470,27 @@ for row in range(18):
             drains = ("spare", "spare")
         else:
             drains = (slot_net(row - 1, column), slot_net(row - 1, column + 1))
-        source = "pg" if drains == ("spare", "spare") else "vdd"
-        regions = [(x + SD / 2, drains[0]), (x + 1.5 * SD + unit_l, source),
-                   (x + 2.5 * SD + 2 * unit_l, drains[1])]
-        left, right = regions[0][0] - SD / 2, regions[-1][0] + SD / 2
-        if drains[0] == "spare" and source == "vdd":
+        regions = [(x + UNIT_DRAIN / 2, drains[0]), (x + island_w / 2, "vdd"),
+                   (x + island_w - UNIT_DRAIN / 2, drains[1])]
+        left, right = x, x + island_w
+        if drains == ("spare", "spare"):
+            rect("li", x, y + 0.1, x + island_w, y + unit_w - 0.1)
+            for centre in (regions[0][0], regions[-1][0]):
+                licon_column(centre, y, y + unit_w)
+            regions = [(regions[1][0], "pg")]
+        elif drains[0] == "spare":
             regions = regions[1:]
-            left = regions[0][0] - SD / 2 + 0.1
-        elif drains[1] == "spare" and source == "vdd":
+            left = regions[0][0] - 0.125
+        elif drains[1] == "spare":
             regions = regions[:2]
-            right = regions[-1][0] + SD / 2 - 0.1
+            right = regions[-1][0] + 0.125
         rect("diff", left, y, right, y + unit_w)
         for centre, net in regions:
-            licon_column(centre, y, y + unit_w)
-            channel.add(centre, "pg" if net == "spare" else net, y + unit_w / 2)
+            licon_column(centre, y, y + unit_w, 1 if net.startswith("bit") else 0)
+            if net in COLUMN_NETS:
+                stack(centre, y + unit_w / 2)
+            else:
+                channel.add(centre, net, y + unit_w / 2)
     top_diff = y + unit_w
     for tap_x in tap_columns:
         channel.add(tap_x + TAP_W / 2, "vdd", top_diff - 0.5)
@@ -427,13 +498,20 @@ for row in range(18):
         for x0, x1 in stripes:
             poly_contact((x0 + x1) / 2, top_diff + 0.45)
             channel.add((x0 + x1) / 2, "pg", top_diff + 0.45)
-    if row == middle_row:
-        centre = min((middle_base + y) / 2, top_diff - 1.0 - FOLLOWER[0] / 2)
-        followers(centre, channel)
-    middle_base = top_diff
-    row_base = channel.place(top_diff)
+        bars = {net: top_diff + 0.6 + 2.1 * k for k, net in enumerate(COLUMN_NETS)}
+    if row == 16:
+        column_top = y + unit_w / 2
+    if row == centre_row:
+        followers(top_diff + channel.height(CENTRE_TRACKS) / 2, channel)
+        row_base = channel.place(top_diff, CENTRE_TRACKS)
+    else:
+        row_base = channel.place(top_diff, ARRAY_TRACKS)
     if row == 17:
         array_top = top_diff
+
+for x, net in column_lines.items():
+    rect("met3", x - 0.2, bars[net] - 0.2, x + 0.2, column_top + 0.2)
+    square("via3", x, bars[net], 0.2)
 
 # Stripes, taps, wells and implants of the two halves
 for x0, x1 in stripes:
@@ -460,15 +538,25 @@ reach = {}
 for channel in channels:
     for net in channel.nets():
         reach.setdefault(net, []).append(channel)
-spine_nets = [net for net in NET_ORDER if len(reach.get(net, [])) > 1]
-spines = {net: 0.5 + SPINE_PITCH * k for k, net in enumerate(spine_nets)}
-if len(spine_nets) > SPINE_SLOTS:
-    sys.exit("spine field holds %d nets, %d needed" % (SPINE_SLOTS, len(spine_nets)))
+spine_nets = [net for net in NET_ORDER if len(reach.get(net, [])) > 1 or net in bars]
+centre_nets = ["outp"] + ["bit%d" % bit for bit in range(6, -1, -1)] + ["outn"]
+field = [net for net in spine_nets if net not in centre_nets]
+spines = {net: 0.5 + SPINE_PITCH * k for k, net in enumerate(field)}
+step = (strip_w - 1.0) / (len(centre_nets) - 1)
+spines.update({net: strip_x0 + 0.5 + step * k for k, net in enumerate(centre_nets)})
+if len(field) > SPINE_SLOTS:
+    sys.exit("spine field holds %d nets, %d needed" % (SPINE_SLOTS, len(field)))
+
+# Bars of the column nets
+for net, y in bars.items():
+    xs = [x for x, name in column_lines.items() if name == net] + [spines[net]]
+    rect("met4", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+    square("via3", spines[net], y, 0.2)
 
 for channel in channels:
     channel.draw(spines)
 for net, x in spines.items():
-    ys = [channel.tracks[net] for channel in reach[net]]
+    ys = [channel.tracks[net] for channel in reach[net]] + ([bars[net]] if net in bars else [])
     rect("met3", x - SPINE_W / 2, min(ys) - 0.2, x + SPINE_W / 2, max(ys) + 0.2)
 
 # Port labels on the spine, or on the one track of a local net
@@ -477,7 +565,7 @@ for net in PORTS:
         label("met3.label", net, spines[net], reach[net][0].tracks[net])
     else:
         channel = reach[net][0]
-        xs = [x for x, name, _ in channel.terminals if name == net]
+        xs = [terminal[0] for terminal in channel.terminals if terminal[1] == net]
         label("met2.label", net, (min(xs) + max(xs)) / 2, channel.tracks[net])
 
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/loupe_trim.gds"
