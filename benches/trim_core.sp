@@ -1,112 +1,84 @@
-LOUPE trim_core: level shift of the trim core against code
+LOUPE trim_core: level shift, range and steps of the trim core
 * ------------------------------------------------------------------------------
 * trim_core.sp
-* Trim core on its own, codes 0 to 127
+* Trim core over all codes, discriminator as load
 * ------------------------------------------------------------------------------
-* Both inputs sit at the shaper2 output level behind 1 MOhm, about the output
-* resistance of its diode stack, and the discriminator loads the outputs with
-* cal = 1, as during the search. The bias block feeds ib of both.
+* Both follower inputs sit at the shaper2 output level, so the differential
+* output is the core's own level shift. The search of the channel compares
+* with the half unit on (cal = 1) and runs with it off, so levels are taken at
+* cal = 0 and the half unit is printed apart.
 
-.param code  = 0
+.param code  = 64
+.param calon = 0
 .param level = 0.75
 
-.include ../netlist/loupe_bias.spice
-.include ../netlist/loupe_disc.spice
-
 vdd    vdd   0     {vdd}
-
-* ---------------------------------------------------------------- bias
-xbias  vdd 0 ib_csa ib_sh1 ib_sh2 ib_trim ib_disc loupe_bias
-* Unused bias outputs sink into diodes as in the channel
-xd0    ib_csa ib_csa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1    ib_sh1 ib_sh1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2    ib_sh2 ib_sh2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---------------------------------------------------------------- inputs
 vin    ins   0     {level}
-rinp   ins   inp   1meg
-rinn   ins   inn   1meg
-vcal   cals  0     {vdd}
+rinp   ins   inp   10k
+rinn   ins   inn   10k
+vcal   cals  0     {calon*vdd}
 rcal   cals  cal   1k
-vc0    c0s   0     {vdd*(floor(code/1)  - 2*floor(code/2))}
-vc1    c1s   0     {vdd*(floor(code/2)  - 2*floor(code/4))}
-vc2    c2s   0     {vdd*(floor(code/4)  - 2*floor(code/8))}
-vc3    c3s   0     {vdd*(floor(code/8)  - 2*floor(code/16))}
+vc0    c0s   0     {vdd*(floor(code/1) - 2*floor(code/2))}
+vc1    c1s   0     {vdd*(floor(code/2) - 2*floor(code/4))}
+vc2    c2s   0     {vdd*(floor(code/4) - 2*floor(code/8))}
+vc3    c3s   0     {vdd*(floor(code/8) - 2*floor(code/16))}
 vc4    c4s   0     {vdd*(floor(code/16) - 2*floor(code/32))}
 vc5    c5s   0     {vdd*(floor(code/32) - 2*floor(code/64))}
 vc6    c6s   0     {vdd*(floor(code/64) - 2*floor(code/128))}
-rc0    c0s   code0 1k
-rc1    c1s   code1 1k
-rc2    c2s   code2 1k
-rc3    c3s   code3 1k
-rc4    c4s   code4 1k
-rc5    c5s   code5 1k
-rc6    c6s   code6 1k
+rc0    c0s   c0    1k
+rc1    c1s   c1    1k
+rc2    c2s   c2    1k
+rc3    c3s   c3    1k
+rc4    c4s   c4    1k
+rc5    c5s   c5    1k
+rc6    c6s   c6    1k
 
-* ---------------------------------------------------------------- trim core and load
-xtrim  vdd 0 inp inn code0 code1 code2 code3 code4 code5 code6 ib_trim dp dn loupe_trim
+* ---------------------------------------------------------------- blocks
+xbias  vdd 0 ib_csa ib_sh1 ib_sh2 ib_trim ib_disc loupe_bias
+xtrim  vdd 0 inp inn c0 c1 c2 c3 c4 c5 c6 cal ib_trim dp dn loupe_trim
 xdisc  vdd 0 dp dn cal ib_disc hit loupe_disc
+xd1    ib_csa  ib_csa  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2    ib_sh1  ib_sh1  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3    ib_sh2  ib_sh2  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw1    dp    0     4f
+cw2    dn    0     4f
 
 * ---------------------------------------------------------------- run
-* Levels and steps are held in shell variables with 1 V added, because such a
-* variable loses a leading minus sign and a vector belongs to its own plot.
 .control
 set num_threads=1
-set code = 0
-set first = 0
-set last = 0
-set up = 0
-set down = 0
-set smallest = 2
-set largest = 0
-while $code lt 128
-  alterparam code = $code
+setplot const
+let levels = vector(128)
+let headroom = vector(128)
+let code_now = 0
+while code_now lt 128
+  alterparam code = $&code_now
   reset
   op
-  let shift = v(dp) - v(dn) + 1
-  set now = "$&shift"
-  if $code eq 0
-    set first = $now
-  else
-    let step = $now - $last + 1
-    set step_text = "$&step"
-    if step gt 1
-      let count = $up + 1
-      set up = "$&count"
-    end
-    if step lt 1
-      let count = $down + 1
-      set down = "$&count"
-    end
-    if step lt $smallest
-      set smallest = $step_text
-    end
-    if step gt $largest
-      set largest = $step_text
-    end
-  end
-  if $code eq 64
-    let shift_64_mv = 1000 * (v(dp) - v(dn))
-    print shift_64_mv
-  end
-  set last = $now
-  let next = $code + 1
-  set code = "$&next"
+  let const.levels[const.code_now] = v(dp) - v(dn)
+  let const.headroom[const.code_now] = vdd - max(v(dp), v(dn))
+  setplot const
+  let code_now = code_now + 1
 end
+let steps = levels[1,127] - levels[0,126]
+let step_min_mv = -1e3 * vecmax(steps)
+let step_max_mv = -1e3 * vecmin(steps)
+let backward = steps gt 0
+let nonmonotonic_steps = mean(backward) * length(backward)
+let trim_high_mv = 1e3 * levels[0]
+let trim_low_mv = 1e3 * levels[127]
+let level_64_mv = 1e3 * levels[64]
+let follower_headroom_mv = 1e3 * vecmin(headroom)
+print step_min_mv step_max_mv nonmonotonic_steps trim_low_mv trim_high_mv level_64_mv
+print follower_headroom_mv
 
-* The transfer runs either way, so a backward step is one against its overall sense
-let rising = $last gt $first
-let nonmonotonic_steps = rising * $down + (1 - rising) * $up
-let range_mv = 1000 * abs($last - $first)
-let smallest_step_mv = 1000 * (rising * ($smallest - 1) + (1 - rising) * (1 - $largest))
-let largest_step_mv = 1000 * (rising * ($largest - 1) + (1 - rising) * (1 - $smallest))
-let shift_0_mv = 1000 * ($first - 1)
-let shift_127_mv = 1000 * ($last - 1)
-print nonmonotonic_steps
-print range_mv
-print smallest_step_mv
-print largest_step_mv
-print shift_0_mv
-print shift_127_mv
+* Half unit at cal = 1, code 64
+alterparam code = 64
+alterparam calon = 1
+reset
+op
+let half_step_mv = 1e3 * (v(dp) - v(dn)) - level_64_mv
+let common_mv = 500 * (v(dp) + v(dn))
+let pair_vds_mv = 1e3 * (min(v(xdisc.loadp), v(xdisc.loadn)) - v(xdisc.tail))
+print half_step_mv common_mv pair_vds_mv
 .endc
 .end

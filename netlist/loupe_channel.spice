@@ -14,7 +14,7 @@ xbias  vdd vss ib_csa ib_sh1 ib_sh2 ib_trim ib_disc loupe_bias
 xcsa   vdd vss in csa_out csa_out csa_ref ib_csa cal_i hold loupe_csa
 xsh1   vdd vss csa_out csa_ref ib_sh1 s1p s1n loupe_shaper1
 xsh2   vdd vss s1p s1n vt1 vt2 cal_i hold ib_sh2 s2p s2n loupe_shaper2
-xtrim  vdd vss s2p s2n c0 c1 c2 c3 c4 c5 c6 ib_trim dp dn loupe_trim
+xtrim  vdd vss s2p s2n c0 c1 c2 c3 c4 c5 c6 cal_i ib_trim dp dn loupe_trim
 xdisc  vdd vss dp dn cal_i ib_disc disc loupe_disc
 
 * ---------------------------------------------------------------- controls in
