@@ -12,6 +12,9 @@ LOUPE trim_core: level shift, range and steps of the trim core
 .param calon = 0
 .param level = 0.75
 
+.include ../netlist/loupe_bias.spice
+.include ../netlist/loupe_disc.spice
+
 vdd    vdd   0     {vdd}
 vin    ins   0     {level}
 rinp   ins   inp   10k
@@ -67,8 +70,10 @@ let nonmonotonic_steps = mean(backward) * length(backward)
 let trim_high_mv = 1e3 * levels[0]
 let trim_low_mv = 1e3 * levels[127]
 let level_64_mv = 1e3 * levels[64]
+let range_mv = trim_high_mv - trim_low_mv
 let follower_headroom_mv = 1e3 * vecmin(headroom)
 print step_min_mv step_max_mv nonmonotonic_steps trim_low_mv trim_high_mv level_64_mv
+print range_mv
 print follower_headroom_mv
 
 * Half unit at cal = 1, code 64

@@ -18,9 +18,9 @@ import klayout.db as db
 # (finger width, length, fingers); one table row per schematic device
 
 UNIT        = (1.0, 8.0)           # DAC unit, also the diode and sense fingers
-DIODE       = 100                  # xudiode fingers in the array
+DIODE       = 100                  # xudiode fingers in the array, with xhalf
 SENSE       = 16                   # xsense fingers in the array
-FOLLOWER    = (4.0, 2.0, 2)        # xfolp, xfoln, lvt
+FOLLOWER    = (10.0, 2.5, 2)       # xfolp, xfoln, lvt
 REFERENCE   = (1.0, 2.0, 4)        # xref
 FIXED       = (1.0, 2.0, 6)        # xfixp, xfixn
 LINE_TAP    = (1.0, 2.0, 2)        # xtap
@@ -28,9 +28,9 @@ MIRROR_IN   = (1.0, 4.0, 2)        # xnin
 MIRROR_OUT  = (1.0, 4.0, 8)        # xnout
 MIRROR_REF  = (1.0, 4.0, 1)        # xnref
 KICK        = (0.42, 4.0, 1)       # xkick
-LOGIC       = (0.42, 0.5, 1)       # xkickp, xkickn and the switch drivers
-SWITCH      = (0.42, 0.42, 0.42, 0.42, 0.42, 0.64, 1.28)   # xswp, xswn per bit
-SWITCH_L    = 0.15
+LOGIC       = (0.42, 0.5, 1)       # xkickp, xkickn, the switch and cal drivers
+SWITCH      = (0.42,) * 7          # xswp, xswn per bit, and xswh
+SWITCH_L    = 0.5
 MIM         = (4.0, 4.0)           # xcsense
 
 # ---------------------------------------------------------------- layers
@@ -63,13 +63,13 @@ SPINE_PITCH = 0.80
 GRID        = 0.005
 
 NET_ORDER = (["vdd", "outp", "vss", "bit6", "pg", "sense", "bit5", "nb", "ib", "kick", "inp",
-              "inn"]
+              "inn", "half", "cal", "calb"]
              + ["bit%d" % i for i in range(4, -1, -1)]
              + ["gatep%d" % i for i in range(7)]
              + ["gaten%d" % i for i in range(7)]
              + ["code%d" % i for i in range(7)] + ["outn"])
 PORTS = (["vdd", "vss", "inp", "inn"] + ["code%d" % i for i in range(7)]
-         + ["ib", "outp", "outn"])
+         + ["cal", "ib", "outp", "outn"])
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -246,8 +246,9 @@ def device_row(x, y, devices, channel, kind):
 # ---------------------------------------------------------------- common-centroid map
 # Sixteen active rows of sixteen unit slots. The inner eight columns hold the
 # DAC: bit 6 in columns 0, 2, 5 and 7, bit 5 in 1 and 6, bit 4 and one lower
-# bit sharing 3 and 4, each row mirrored through the centre. The outer
-# columns hold the unit line diode, the sense copy and spare units.
+# bit sharing 3 and 4, each row mirrored through the centre. Bit 0 and the
+# half-step unit take the two slots next to the centre. The outer columns
+# hold the unit line diode, the sense copy and spare units.
 
 def dac_slot(row, column):
     if column in (0, 2, 5, 7):
@@ -258,7 +259,7 @@ def dac_slot(row, column):
         return "bit4"
     pair = min(row, 15 - row)
     if pair == 7:
-        return "bit0" if row < 8 else "spare"
+        return "bit0" if row < 8 else "half"
     return {3: "bit1", 1: "bit2", 5: "bit2"}.get(pair, "bit3")
 
 
@@ -283,10 +284,10 @@ def check_map():
             net = slot_net(row, column)
             counts[net] = counts.get(net, 0) + 1
             mirror = slot_net(15 - row, 15 - column)
-            if net != mirror and "bit0" not in (net, mirror):
+            if net != mirror and {net, mirror} != {"bit0", "half"}:
                 sys.exit("array map is not centrosymmetric at %d, %d" % (row, column))
     wanted = {"bit%d" % i: 2 ** i for i in range(7)}
-    wanted.update(pg=DIODE, sense=SENSE)
+    wanted.update(pg=DIODE, sense=SENSE, half=1)
     for net, count in wanted.items():
         if counts.get(net) != count:
             sys.exit("array map holds %s units of %s" % (counts.get(net), net))
@@ -335,6 +336,7 @@ devices = [(w, l, finger_nets("pg", "vss", half), "nb"),
 for bit in range(7):
     devices.append((LOGIC[0], LOGIC[1], ["gaten%d" % bit, "vss"], "code%d" % bit))
     devices.append((LOGIC[0], LOGIC[1], ["gatep%d" % bit, "vss"], "gaten%d" % bit))
+devices.append((LOGIC[0], LOGIC[1], ["calb", "vss"], "cal"))
 row_top, n_end = device_row(origin, 0.0, devices, channel_n, "n")
 
 # ---------------------------------------------------------------- start-up capacitor
@@ -370,8 +372,10 @@ devices = [(LOGIC[0], LOGIC[1], ["kick", "vdd"], "sense")]
 for bit in range(7):
     devices.append((LOGIC[0], LOGIC[1], ["gaten%d" % bit, "vdd"], "code%d" % bit))
     devices.append((LOGIC[0], LOGIC[1], ["gatep%d" % bit, "vdd"], "gaten%d" % bit))
+devices.append((LOGIC[0], LOGIC[1], ["calb", "vdd"], "cal"))
 switches = [(SWITCH[bit], SWITCH_L, ["outp", "bit%d" % bit, "outn"], ("gatep%d" % bit, "gaten%d" % bit))
             for bit in range(6, -1, -1)]
+switches.append((SWITCH[0], SWITCH_L, ["outp", "half"], "calb"))
 centre_group = ([(w, l, finger_nets("outp", "vdd", half), "ib"),
                  (w, l, finger_nets("outn", "vdd", half), "ib")]
                 + switches
@@ -388,8 +392,7 @@ row_base = channel_p.place(row_top)
 # ---------------------------------------------------------------- unit array
 # Rows 0 and 17 are dummies; rows 1 to 16 carry the map. Each island holds
 # two units around a shared vdd source, drains outward. Dummy islands are
-# tied to pg on every terminal, so LVS drops them, and the one spare that
-# shares an island with a DAC unit is left out.
+# tied to pg on every terminal, so LVS drops them.
 
 
 
@@ -472,19 +475,12 @@ for row in range(18):
             drains = (slot_net(row - 1, column), slot_net(row - 1, column + 1))
         regions = [(x + UNIT_DRAIN / 2, drains[0]), (x + island_w / 2, "vdd"),
                    (x + island_w - UNIT_DRAIN / 2, drains[1])]
-        left, right = x, x + island_w
         if drains == ("spare", "spare"):
             rect("li", x, y + 0.1, x + island_w, y + unit_w - 0.1)
             for centre in (regions[0][0], regions[-1][0]):
                 licon_column(centre, y, y + unit_w)
             regions = [(regions[1][0], "pg")]
-        elif drains[0] == "spare":
-            regions = regions[1:]
-            left = regions[0][0] - 0.125
-        elif drains[1] == "spare":
-            regions = regions[:2]
-            right = regions[-1][0] + 0.125
-        rect("diff", left, y, right, y + unit_w)
+        rect("diff", x, y, x + island_w, y + unit_w)
         for centre, net in regions:
             licon_column(centre, y, y + unit_w, 1 if net.startswith("bit") else 0)
             if net in COLUMN_NETS:
@@ -539,7 +535,7 @@ for channel in channels:
     for net in channel.nets():
         reach.setdefault(net, []).append(channel)
 spine_nets = [net for net in NET_ORDER if len(reach.get(net, [])) > 1 or net in bars]
-centre_nets = ["outp"] + ["bit%d" % bit for bit in range(6, -1, -1)] + ["outn"]
+centre_nets = ["outp"] + ["bit%d" % bit for bit in range(6, -1, -1)] + ["half", "outn"]
 field = [net for net in spine_nets if net not in centre_nets]
 spines = {net: 0.5 + SPINE_PITCH * k for k, net in enumerate(field)}
 step = (strip_w - 1.0) / (len(centre_nets) - 1)
