@@ -3,10 +3,10 @@
 # Build, test and sign-off targets of LOUPE
 # ------------------------------------------------------------------------------
 
-PYTHON   ?= python3
-PYTHON_EXE ?= $(shell command -v klayout-python || echo python3)
-IVERILOG ?= iverilog
-BUILD    := build/rtl
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog
+BUILD      := build/rtl
 
 RTL_SOURCES := rtl/loupe_ctrl_cosim.sv rtl/loupe_ctrl.sv
 
@@ -26,6 +26,7 @@ $(BUILD):
 	mkdir -p $@
 
 # ---------------------------------------------------------------- drawn trim core
+# PYTHON_EXE must have the klayout module
 layout: build/gds/loupe_trim.gds
 
 build/gds/loupe_trim.gds: layout/loupe_trim.py
@@ -37,10 +38,10 @@ test: setup
 
 # ---------------------------------------------------------------- main job
 # Power-up, calibration and the 600 e- and 150 e- pulses at the typical corner
-calibrate: setup rtl
+calibrate: setup rtl layout
 	signoff sim signoff/loupe.toml calibrate --corner tt
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run signoff/loupe.toml
 
 clean:
