@@ -10,7 +10,7 @@ BUILD      := build/rtl
 
 RTL_SOURCES := rtl/loupe_ctrl_cosim.sv rtl/loupe_ctrl.sv
 
-.PHONY: setup rtl layout test calibrate signoff clean
+.PHONY: setup rtl layout layout-image test calibrate signoff clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -31,6 +31,9 @@ layout: build/gds/loupe_trim.gds
 
 build/gds/loupe_trim.gds: layout/loupe_trim.py
 	$(PYTHON_EXE) layout/loupe_trim.py $@
+
+layout-image: build/gds/loupe_trim.gds
+	$(PYTHON_EXE) layout/loupe_trim_image.py $< doc/loupe_trim_layout.png
 
 # ---------------------------------------------------------------- tests
 test: setup
