@@ -62,12 +62,14 @@ SPINE_W     = 0.34
 SPINE_PITCH = 0.80
 GRID        = 0.005
 
-NET_ORDER = (["vdd", "outp", "vss", "bit6", "pg", "sense", "bit5", "nb", "ib", "kick", "inp",
+NET_ORDER = (["vdd", "outp", "outn", "vss", "bit6", "pg", "sense", "bit5", "nb", "ib", "kick", "inp",
               "inn", "half", "cal", "calb"]
              + ["bit%d" % i for i in range(4, -1, -1)]
              + ["gatep%d" % i for i in range(7)]
              + ["gaten%d" % i for i in range(7)]
-             + ["code%d" % i for i in range(7)] + ["outn"])
+             + ["code%d" % i for i in range(7)])
+# Signal nets keep an empty track to either side
+QUIET = ("outp", "outn", "inp", "inn")
 PORTS = (["vdd", "vss", "inp", "inn"] + ["code%d" % i for i in range(7)]
          + ["cal", "ib", "outp", "outn"])
 
@@ -134,12 +136,17 @@ class Channel:
 
     def place(self, base, tracks=0):
         self.base = base
-        nets = self.nets()
-        if tracks and len(nets) > tracks:
-            sys.exit("channel at %.2f um needs %d tracks, %d allowed" % (base, len(nets), tracks))
-        for k, net in enumerate(nets):
-            self.tracks[net] = base + 0.5 + k * TRACK_PITCH
-        return base + self.height(max(tracks, len(nets)))
+        slots = []
+        for net in self.nets():
+            if slots and (net in QUIET or slots[-1] in QUIET):
+                slots.append(None)
+            slots.append(net)
+        if tracks and len(slots) > tracks:
+            sys.exit("channel at %.2f um needs %d tracks, %d allowed" % (base, len(slots), tracks))
+        for k, net in enumerate(slots):
+            if net:
+                self.tracks[net] = base + 0.5 + k * TRACK_PITCH
+        return base + self.height(max(tracks, len(slots)))
 
     def draw(self, spines):
         for x, net, y, kind in self.terminals:
@@ -245,8 +252,9 @@ def device_row(x, y, devices, channel, kind):
 
 # ---------------------------------------------------------------- common-centroid map
 # Sixteen active rows of sixteen unit slots. The inner eight columns hold the
-# DAC: bit 6 in columns 0, 2, 5 and 7, bit 5 in 1 and 6, bit 4 and one lower
-# bit sharing 3 and 4, each row mirrored through the centre. Bit 0 and the
+# DAC: bit 6 in columns 0, 2, 5 and 7, bit 5 in 1 and 6, bit 4 in the lower
+# half of column 3 and the upper half of 4, and the lower bits in the rest of
+# columns 3 and 4, each row mirrored through the centre. Bit 0 and the
 # half-step unit take the two slots next to the centre. The outer columns
 # hold the unit line diode, the sense copy and spare units.
 
@@ -255,7 +263,7 @@ def dac_slot(row, column):
         return "bit6"
     if column in (1, 6):
         return "bit5"
-    if (column == 3) == (row % 2 == 0):
+    if (column == 3) == (row < 8):
         return "bit4"
     pair = min(row, 15 - row)
     if pair == 7:
@@ -446,8 +454,8 @@ def followers(centre, channel):
 # also carries the follower nets, so every row keeps its mirror distance.
 
 ARRAY_TRACKS = 5
-CENTRE_TRACKS = ARRAY_TRACKS + 5
-COLUMN_NETS = ("bit6", "bit5")
+CENTRE_TRACKS = 16
+COLUMN_NETS = ("bit6", "bit5", "bit4")
 
 
 def drain_x(column):
@@ -457,11 +465,15 @@ def drain_x(column):
 
 column_lines = {}
 for column in range(16):
-    nets = {slot_net(row, column) for row in range(16)}
-    if len(nets) == 1 and nets & set(COLUMN_NETS):
-        column_lines[drain_x(column)] = nets.pop()
+    rows = [row for row in range(16) if slot_net(row, column) in COLUMN_NETS]
+    nets = {slot_net(row, column) for row in rows}
+    if len(nets) > 1:
+        sys.exit("column %d mixes %s" % (column, sorted(nets)))
+    if rows:
+        column_lines[drain_x(column)] = (nets.pop(), max(rows) + 1)
 
 array_bottom = row_base
+column_tops = {}
 centre_row = 8
 for row in range(18):
     channel = Channel()
@@ -494,9 +506,8 @@ for row in range(18):
         for x0, x1 in stripes:
             poly_contact((x0 + x1) / 2, top_diff + 0.45)
             channel.add((x0 + x1) / 2, "pg", top_diff + 0.45)
-        bars = {net: top_diff + 0.6 + 2.1 * k for k, net in enumerate(COLUMN_NETS)}
-    if row == 16:
-        column_top = y + unit_w / 2
+        bars = {net: top_diff + 0.5 + 1.1 * k for k, net in enumerate(COLUMN_NETS)}
+    column_tops[row] = y + unit_w / 2
     if row == centre_row:
         followers(top_diff + channel.height(CENTRE_TRACKS) / 2, channel)
         row_base = channel.place(top_diff, CENTRE_TRACKS)
@@ -505,8 +516,8 @@ for row in range(18):
     if row == 17:
         array_top = top_diff
 
-for x, net in column_lines.items():
-    rect("met3", x - 0.2, bars[net] - 0.2, x + 0.2, column_top + 0.2)
+for x, (net, last) in column_lines.items():
+    rect("met3", x - 0.2, bars[net] - 0.2, x + 0.2, column_tops[last] + 0.2)
     square("via3", x, bars[net], 0.2)
 
 # Stripes, taps, wells and implants of the two halves
@@ -545,7 +556,7 @@ if len(field) > SPINE_SLOTS:
 
 # Bars of the column nets
 for net, y in bars.items():
-    xs = [x for x, name in column_lines.items() if name == net] + [spines[net]]
+    xs = [x for x, (name, _) in column_lines.items() if name == net] + [spines[net]]
     rect("met4", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
     square("via3", spines[net], y, 0.2)
 
