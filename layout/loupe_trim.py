@@ -62,7 +62,7 @@ SPINE_W     = 0.34
 SPINE_PITCH = 0.80
 GRID        = 0.005
 
-NET_ORDER = (["vdd", "outp", "outn", "vss", "bit6", "pg", "sense", "bit5", "nb", "ib", "kick", "inp",
+NET_ORDER = (["outp", "vdd", "outn", "vss", "bit6", "pg", "sense", "bit5", "nb", "ib", "kick", "inp",
               "inn", "half", "cal", "calb"]
              + ["bit%d" % i for i in range(4, -1, -1)]
              + ["gatep%d" % i for i in range(7)]
@@ -325,7 +325,7 @@ for letter in order:
         groups[-1][1] += 1
     else:
         groups.append([letter, 1])
-strip_w = sum(0.2 + PAD + (n + 1) * SD + n * fl + 0.2 for _, n in groups) + 1.27 * (len(groups) - 1)
+strip_w = sum((n + 1) * SD + n * fl + 0.36 for _, n in groups) + 1.27 * (len(groups) - 1)
 right_x0 = strip_x0 + strip_w + 1.27 + 0.18
 array_right = right_x0 + half_w
 strip_centre = strip_x0 + strip_w / 2
@@ -419,19 +419,18 @@ for column in range(0, 16, 2):
 
 # ---------------------------------------------------------------- followers
 # Fingers alternate A B B A across the strip. Every group sits in its own
-# n-well tied to its source, so the bulk follows the output.
+# n-well tied to its source, so the bulk follows the output. The wells stop
+# short of the gate pads, because their junction loads the output.
 
 def followers(centre, channel):
     fw = FOLLOWER[0]
     diff_bottom = centre - fw / 2
     diff_top = diff_bottom + fw
-    x = strip_x0
+    left = strip_x0 + 0.18
     for letter, count in groups:
         source, gate = ("outp", "inp") if letter == "A" else ("outn", "inn")
         nets = finger_nets("vss", source, count)
-        x_pad = x + 0.2
-        right = island(x_pad, diff_bottom, fw, fl, nets, gate, channel)
-        left = x_pad + PAD
+        right = island(left - PAD, diff_bottom, fw, fl, nets, gate, channel)
         tap_top = diff_bottom - 0.4
         rect("tap", left, tap_top - TAP_W, right, tap_top)
         for k, net in enumerate(nets):
@@ -443,8 +442,8 @@ def followers(centre, channel):
         rect("psdm", left - 0.125, diff_bottom - 0.2, right + 0.125, diff_top + 0.125)
         rect("nsdm", left - 0.125, tap_top - TAP_W - 0.125, right + 0.125, diff_bottom - 0.2)
         rect("lvtn", left - 0.2, diff_bottom - 0.2, right + 0.2, diff_top + 0.2)
-        rect("nwell", x, tap_top - TAP_W - 0.18, right + 0.2, diff_top + 0.25 + 0.33 + 0.2)
-        x = right + 0.2 + 1.27
+        rect("nwell", left - 0.18, tap_top - TAP_W - 0.18, right + 0.18, diff_top + 0.18)
+        left = right + 0.36 + 1.27
 
 
 # Rows
