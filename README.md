@@ -21,13 +21,14 @@ threshold pair (vt1, vt2).
 The blocks are hand-written ngspice subcircuits in `netlist/`, the controller is SystemVerilog in
 `rtl/`, the benches are plain ngspice decks in `benches/`, and the measurement code is the Python
 package `loupe/`. The design is described in `doc/`: the review of the plan in
-`doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
+`doc/design_review.rst`, the failures met on the way in `doc/design_notes.rst` and the
+drawn trim core, with its own sign-off, in `doc/loupe_trim_layout.rst`.
 
 ## Results
 
 The table gives the figures of the last whole sign-off run (`signoff run signoff/loupe.toml`, run by
 `.ci/run` on a clean clone before the last commit), all from the schematic with junction areas and
-estimated wire loads; no block is drawn yet. The limits are the specification's.
+estimated wire loads, from before the trim core was drawn. The limits are the specification's.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -57,11 +58,12 @@ off; `SIGNOFF OPEN` means that every failure is on the pending list.
 ## Set-up
 
 The tools are the ones on this machine: ngspice with d_cosim and Icarus, the SKY130 kit under
-`$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. Two commands do the set-up and run:
+`$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. The commands below do the set-up and run:
 
 | Command | What it does |
 |---|---|
 | `make calibrate` | installs the Python packages, builds the controller image and runs the main job: the whole channel from power-up through calibration to the 600 e- and 150 e- pulses at the typical corner |
 | `make test` | installs the Python packages and runs the measurement tests (`python3 -m pytest -q tests`) |
+| `make layout` | writes the trim core's GDS with the klayout module of `$PYTHON_EXE`, which the sign-off and the channel benches need |
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run`.
