@@ -7,7 +7,8 @@
 # vertical poly stripes form the shared gate pg, the follower strip at the
 # centre of the array, and two device rows below it. Each row sends its
 # terminals up on met1 into a channel of met2 tracks, one per net, and nets
-# that reach more than one channel meet on a met3 spine at the left edge.
+# that reach more than one channel meet on a met3 spine, at the left edge or,
+# for the bit lines and the outputs, inside the follower strip.
 
 import os
 import sys
@@ -18,7 +19,7 @@ import klayout.db as db
 # (finger width, length, fingers); one table row per schematic device
 
 UNIT        = (1.0, 8.0)           # DAC unit, also the diode and sense fingers
-DIODE       = 100                  # xudiode fingers in the array, with xhalf
+DIODE       = 100                  # xudiode fingers in the array
 SENSE       = 16                   # xsense fingers in the array
 FOLLOWER    = (10.0, 2.5, 2)       # xfolp, xfoln, lvt
 REFERENCE   = (1.0, 2.0, 4)        # xref
@@ -62,8 +63,8 @@ SPINE_W     = 0.34
 SPINE_PITCH = 0.80
 GRID        = 0.005
 
-NET_ORDER = (["outp", "vdd", "outn", "vss", "bit6", "pg", "sense", "bit5", "nb", "ib", "kick", "inp",
-              "inn", "half", "cal", "calb"]
+NET_ORDER = (["outp", "vdd", "outn", "vss", "bit6", "pg", "sense", "bit5", "nb", "ib",
+              "kick", "inp", "inn", "half", "cal", "calb"]
              + ["bit%d" % i for i in range(4, -1, -1)]
              + ["gatep%d" % i for i in range(7)]
              + ["gaten%d" % i for i in range(7)]
@@ -115,8 +116,8 @@ def poly_contact(x, y):
 
 # ---------------------------------------------------------------- channels
 # A channel collects terminals and is drawn once every spine is known. A
-# terminal is a riser (mcon at y, met1 up or down to the track), a via1 onto
-# a met1 line drawn elsewhere, or a via2 from met3 above.
+# terminal is a riser (mcon at y, met1 up or down to the track) or, without
+# y, a via2 from met3 above.
 
 class Channel:
     def __init__(self):
@@ -124,8 +125,8 @@ class Channel:
         self.tracks = {}
         self.base = 0.0
 
-    def add(self, x, net, y=None, kind="riser"):
-        self.terminals.append((x, net, y, kind if y is not None or kind != "riser" else "via2"))
+    def add(self, x, net, y=None):
+        self.terminals.append((x, net, y))
 
     def nets(self):
         present = {terminal[1] for terminal in self.terminals}
@@ -149,15 +150,14 @@ class Channel:
         return base + self.height(max(tracks, len(slots)))
 
     def draw(self, spines):
-        for x, net, y, kind in self.terminals:
+        for x, net, y in self.terminals:
             track = self.tracks[net]
-            if kind == "via2":
+            if y is None:
                 square("via2", x, track, 0.2)
                 continue
-            if kind == "riser":
-                square("mcon", x, y, 0.17)
-                rect("met1", x - RISER_W / 2, min(y - 0.145, track - 0.16),
-                     x + RISER_W / 2, max(y + 0.145, track + 0.16))
+            square("mcon", x, y, 0.17)
+            rect("met1", x - RISER_W / 2, min(y - 0.145, track - 0.16),
+                 x + RISER_W / 2, max(y + 0.145, track + 0.16))
             square("via1", x, track, 0.15)
         for net, track in self.tracks.items():
             xs = [terminal[0] for terminal in self.terminals if terminal[1] == net]
@@ -210,7 +210,8 @@ def stack(x, y):
 
 def island_width(width, length, nets, gate):
     fingers = len(nets) - 1
-    return PAD * (1 if isinstance(gate, str) else 2) + (fingers + 1) * SD + fingers * length + ISLAND_GAP
+    pads = 1 if isinstance(gate, str) else 2
+    return pads * PAD + (fingers + 1) * SD + fingers * length + ISLAND_GAP
 
 
 def finger_nets(drain, source, fingers):
@@ -309,14 +310,12 @@ unit_w, unit_l = UNIT
 island_w = 2 * UNIT_DRAIN + UNIT_SOURCE + 2 * unit_l
 cell_pitch = TAP_W + TAP_GAP + island_w + TAP_GAP
 half_w = TAP_W + 4 * cell_pitch
-spine_nets = []          # filled after every channel is known
 SPINE_SLOTS = 40
 origin = SPINE_SLOTS * SPINE_PITCH + 1.0
 
 # Follower strip between the two halves of the array
 left_x0 = origin
 strip_x0 = left_x0 + half_w + 0.18 + 1.27
-fingers = []
 _, fl, fn = FOLLOWER
 order = "".join("AB" if k % 2 == 0 else "BA" for k in range(fn))
 groups = []
@@ -381,8 +380,8 @@ for bit in range(7):
     devices.append((LOGIC[0], LOGIC[1], ["gaten%d" % bit, "vdd"], "code%d" % bit))
     devices.append((LOGIC[0], LOGIC[1], ["gatep%d" % bit, "vdd"], "gaten%d" % bit))
 devices.append((LOGIC[0], LOGIC[1], ["calb", "vdd"], "cal"))
-switches = [(SWITCH[bit], SWITCH_L, ["outp", "bit%d" % bit, "outn"], ("gatep%d" % bit, "gaten%d" % bit))
-            for bit in range(6, -1, -1)]
+switches = [(SWITCH[bit], SWITCH_L, ["outp", "bit%d" % bit, "outn"],
+             ("gatep%d" % bit, "gaten%d" % bit)) for bit in range(6, -1, -1)]
 switches.append((SWITCH[0], SWITCH_L, ["outp", "half"], "calb"))
 centre_group = ([(w, l, finger_nets("outp", "vdd", half), "ib"),
                  (w, l, finger_nets("outn", "vdd", half), "ib")]
@@ -401,8 +400,6 @@ row_base = channel_p.place(row_top)
 # Rows 0 and 17 are dummies; rows 1 to 16 carry the map. Each island holds
 # two units around a shared vdd source, drains outward. Dummy islands are
 # tied to pg on every terminal, so LVS drops them.
-
-
 
 def island_x(column):
     half_x0 = left_x0 if column < 8 else right_x0
@@ -447,10 +444,11 @@ def followers(centre, channel):
 
 
 # Rows
-# Bit 6 and bit 5 own whole columns of drains. Each column is one met3 line,
-# far above the poly stripes, and a met4 bar under the first active row joins
-# a bit's columns to its spine, so these drains need no track in any row. Channels mirror about the centre channel, which
-# also carries the follower nets, so every row keeps its mirror distance.
+# Bits 6, 5 and 4 own whole or half columns of drains. Each column is one met3
+# line, far above the poly stripes, and a met4 bar under the first active row
+# joins a bit's columns to its spine, so these drains need no track in any
+# row. Every channel but the centre one has the same height, so each row
+# keeps its mirror distance from the centre.
 
 ARRAY_TRACKS = 5
 CENTRE_TRACKS = 16
