@@ -12,7 +12,7 @@ LOUPE trim core layout
 
 The trim core (loupe_trim) is drawn by ``layout/loupe_trim.py`` with
 klayout.db and written to ``build/gds/loupe_trim.gds`` by ``make layout``. It
-measures about 200 um by 125 um. The 127 DAC units, the unit line diode
+measures about 203 um by 111 um. The 127 DAC units, the unit line diode
 (xudiode, 100 fingers), the sense copy (xsense, 16 fingers), the half-step
 unit (xhalf) and their dummies are all the same PMOS of 1 um by 8 um, placed
 in one array whose vertical poly stripes form the unit gate line pg. The two
@@ -404,7 +404,7 @@ The channel configuration simulates the extracted core in every bench. The
 netlist of the trim core held no estimated wire loads, so none were removed.
 The follower outputs now see the wiring and well capacitance of the drawn
 core and, through the closed switches, the bit lines. The bit lines carry
-16 fF (bit 0) to 67 fF (bit 6) and the outputs about 37 fF each, of which the
+15 fF (bit 0) to 61 fF (bit 6) and the outputs about 36 fF each, of which the
 follower wells make about 14 fF. The pulse bench gives the figures in the
 following table, from the extracted core against its schematic.
 
@@ -418,14 +418,14 @@ following table, from the extracted core against its schematic.
      - Peaking, extracted (ns)
      - Peaking, schematic (ns)
    * - tt
-     - 50.5
+     - 50.6
      - 59.2
-     - 336
+     - 335
      - 279
    * - ss_cold
-     - 36.0
+     - 36.4
      - 47.3
-     - 510
+     - 507
      - 391
    * - ff_hot
      - 50.2

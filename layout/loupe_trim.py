@@ -57,7 +57,7 @@ ISLAND_GAP  = 1.00                 # between device islands in a row
 TAP_W       = 0.41
 TAP_GAP     = 0.60                 # diffusion to tap
 TRACK_W     = 0.30
-TRACK_PITCH = 0.56
+TRACK_PITCH = 0.50
 RISER_W     = 0.26
 SPINE_W     = 0.34
 SPINE_PITCH = 0.80
@@ -450,7 +450,7 @@ def followers(centre, channel):
 # row. Every channel but the centre one has the same height, so each row
 # keeps its mirror distance from the centre.
 
-ARRAY_TRACKS = 5
+ARRAY_TRACKS = 4
 CENTRE_TRACKS = 16
 COLUMN_NETS = ("bit6", "bit5", "bit4")
 
