@@ -354,7 +354,7 @@ cell, and the substrate has one tap net (vss).
 
 ``signoff run signoff/loupe_trim.toml`` ends SIGNOFF PASS: zero DRC errors in
 the kit's KLayout deck and in Magic's full rules, an LVS match of 188 devices
-and 15 ports, and the row trim_monotonic on the extracted netlist (4.7 pF of
+and 15 ports, and the row trim_monotonic on the extracted netlist (4.3 pF of
 wiring, capacitance only). The trim_core bench loads the core with the
 discriminator and the bias block as schematics and steps the code from 0 to
 127 at cal = 0. Its figures at each corner are given in the following table.
@@ -391,6 +391,12 @@ discriminator and the bias block as schematics and steps the code from 0 to
      - 1.08
      - 0.43
      - 910
+
+The inputs sit at 0.75 V, the shaper2 output level of the channel at
+ss_cold, where the followers have the least headroom. In the channel the
+level is 0.48 V at tt and 0.18 V at ff_hot, and the bench run at those levels
+(``--at level=0.48`` and ``level=0.18``) also gives no backward step, with a
+range of 105.6 mV and 115.9 mV.
 
 The planted layout fault (tests/faults/layout_switch_gates_swapped.patch)
 names the two gate pads of every switch island the wrong way round. Every
