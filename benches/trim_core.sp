@@ -83,7 +83,6 @@ reset
 op
 let half_step_mv = 1e3 * (v(dp) - v(dn)) - level_64_mv
 let common_mv = 500 * (v(dp) + v(dn))
-let pair_vds_mv = 1e3 * (min(v(xdisc.loadp), v(xdisc.loadn)) - v(xdisc.tail))
-print half_step_mv common_mv pair_vds_mv
+print half_step_mv common_mv
 .endc
 .end
