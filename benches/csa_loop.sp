@@ -1,48 +1,11 @@
 LOUPE csa_loop: phase margin of the charge amplifier
 * ------------------------------------------------------------------------------
 * csa_loop.sp
-* Loop gain broken between the CSA output and its feedback
+* Loop gain of the CSA in normal operation
 * ------------------------------------------------------------------------------
-* A 1 GH choke closes the loop for the operating point and opens it for AC,
-* where a 1 F capacitor injects the test signal into the feedback side. The
-* amplifier keeps its real load (shaper1 and the wire) plus a dummy for the
-* feedback network it no longer drives (Cf and the Krummenacher gate).
 
-vdd    vdd  0   {vdd}
-vhv    hv   0   5
+.param rst_level   = 0
+.param track_level = 0
 
-* ---------------------------------------------------------------- blocks
-xbias  vdd 0 ib_csa ib_sh1 ib_sh2 ib_trim ib_disc loupe_bias
-xcsa   vdd 0 in out fb ref ib_csa 0 0 loupe_csa
-xsh1   vdd 0 out ref ib_sh1 s1p s1n loupe_shaper1
-xsen   in hv loupe_sensor
-* Unused bias outputs sink into diodes as in the channel
-xd2    ib_sh2  ib_sh2  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3    ib_trim ib_trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4    ib_disc ib_disc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire  out  0   4f
-cdummy out  0   6f
-
-* ---------------------------------------------------------------- loop break
-lbreak out  fb  1g
-cinj   fb   inj 1
-vinj   inj  0   dc 0 ac 1
-
-.include sensor.spice
-
-* ---------------------------------------------------------------- run
-* The loop phase is wrapped to +-180 deg, where it lies between -90 and -180
-* for a stable loop, so the margin is 180 deg plus the phase at unity gain.
-.control
-op
-ac dec 50 10k 1g
-let loop = -v(out) / v(fb)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * ph(loop)
-meas ac unity_hz when loop_db = 0 fall = 1
-meas ac loop_phase find loop_deg at = unity_hz
-let phase_margin_deg = 180 + loop_phase
-print phase_margin_deg
-print unity_hz
-.endc
+.include csa_loop.spice
 .end

@@ -25,6 +25,7 @@ vstep step 0 pwl 0 0 5u 0 5.001u {q*1.602177e-19/1.7e-15}
 * ---------------------------------------------------------------- run
 * One transient for each charge, each from its own operating point
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 foreach charge 250 500 1000 2000 3000 4000

@@ -24,6 +24,7 @@ vstep step 0 pwl 0 0 5u 0 5.001u {q*1.602177e-19/1.7e-15}
 
 * ---------------------------------------------------------------- run
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 1n 7u

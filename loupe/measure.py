@@ -9,7 +9,7 @@ import math
 import re
 import sys
 
-from .noise import enc, integrated_noise, rms
+from .noise import contributions, device_totals, enc, integrated_noise, rms
 from .pulse import linearity, measure_pulse
 from .records import read_record
 from .scurve import fit_scurve
@@ -83,11 +83,17 @@ def run_noise(arguments):
     if gain_uv_per_e is None:
         raise ValueError("ENC needs --gain-uv-per-e or --pulse-record")
 
-    return {
+    figures = {
         "output_noise_uv": integrated_noise(record.scale, values) * 1e6,
         "gain_uv_per_e":   gain_uv_per_e,
         "enc_e":           enc(record.scale, values, gain_uv_per_e * 1e-6),
     }
+    if arguments.sources:
+        table = read_record(arguments.sources, min_rows=1)
+        row = [table[name][0] for name in table.names]
+        shares = contributions(device_totals(table.names, row), gain_uv_per_e * 1e-6)
+        figures.update({f"enc_{group}_e": value for group, value in shares.items()})
+    return figures
 
 
 def run_scurve(arguments):
@@ -156,6 +162,8 @@ def parser():
     noise.add_argument("--pulse-record", default=None, help="take the gain from this pulse record")
     noise.add_argument("--charge", type=spice_number, default=None, help="charge of the pulse record (e-)")
     noise.add_argument("--min-rows", type=int, default=10)
+    noise.add_argument("--sources", default=None,
+                       help="noise2 table of integrated device noise: print the ENC of each source group")
     pulse_options(noise, "--pulse-vector", required=False)
     noise.set_defaults(run=run_noise)
 

@@ -1,17 +1,18 @@
 * ------------------------------------------------------------------------------
 * loupe_csa.spice
-* Folded-cascode charge amplifier with Krummenacher reset
+* Folded-cascode charge amplifier with PMOS Krummenacher reset
 * ------------------------------------------------------------------------------
 * Positive input charge moves out down by Q / Cf. The feedback network hangs on
-* fb, which the channel ties to out, so the loop stability bench can break the
-* loop there. ref is the output's own DC level, low-passed at 50 us, which
-* shaper1 takes as its reference, so that leakage and offsets leave shaper1
-* balanced. The bias block sinks 200 nA from ib.
+* fb, which the channel ties to out, so the loop benches can break the loop
+* there. ref is the output's own DC level, low-passed at 50 us, which shaper1
+* takes as its reference. The bias block sinks 200 nA from ib.
 *
-* While rst = 1 (calibration) a switch ties in to out, because the supply ramp
-* couples in far from its operating point and the 4 nA Krummenacher tail alone
-* needs 15 us to pull it back. While track = 1 (hits disabled) ref follows out
-* through a switch, so it starts from the settled output level.
+* The closed-loop rise, tau_r = C_L C_in / (gm Cf), is the first shaping pole.
+* C_in is mostly the fixed sensor capacitance, so tau_r follows 1 / gm, and so
+* the bias resistor, and not the capacitor corner.
+*
+* While rst = 1 (calibration) switches tie in, out and the Krummenacher
+* reference together. While track = 1 (hits disabled) ref follows out.
 
 .subckt loupe_csa vdd vss in out fb ref ib rst track
 
@@ -29,23 +30,24 @@ xmp6  rr   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12
 
 * ---------------------------------------------------------------- Krummenacher tail
 * The tail sets Rf and so the decay, which the peak follows, so the chain is
-* sized for matching: 20 nA into a W = 1, L = 16 diode, and six such units in
-* series (96 um2) for about 4 nA. Their gate takes about 15 us to charge after
-* power-up, well inside the reset that calibration holds.
+* sized for matching: 20 nA through an NMOS and a PMOS diode of 1 x 16, and six
+* PMOS units of the same size in series for about 5 nA.
 xmp5  kd   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkd  kd   kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt1  kt   kd   kt1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2  kt1  kd   kt2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3  kt2  kd   kt3 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4  kt3  kd   kt4 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5  kt4  kd   kt5 vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt6  kt5  kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkm  kpd  kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp  kpd  kpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1  kt1  kpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2  kt2  kpd  kt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3  kt3  kpd  kt2 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4  kt4  kpd  kt3 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt5  kt5  kpd  kt4 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt6  kt   kpd  kt5 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- sink gate filter
-* The fold sink copies its reference current 17.5 times over, noise included,
-* so its gate is low-passed at about 80 kHz by eight long triode devices (about
-* 3 MOhm, low threshold so that they stay on at ss and 0 C) into 0.7 pF. A
-* lower corner would slow the settling after reset.
+* The fold sink copies its reference current about 25 times over, noise
+* included, so its gate is low-passed at about 80 kHz by eight long triode
+* devices (about 3 MOhm, low threshold so that they stay on at ss and 0 C)
+* into 0.7 pF.
 xmf1  nd   vdd  nf1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmf2  nf1  vdd  nf2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmf3  nf2  vdd  nf3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -65,46 +67,55 @@ xmc2  cn2  cn2  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0
 xmc3  cp   cp   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- Krummenacher reference
-* Output level of the loop, filtered below the shaping band
+* Two low-threshold diodes near the input level, filtered below the shaping band
 xmr1  kref kref rf2 rf2 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr2  rf2  rf2  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrc  vss  kref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ---------------------------------------------------------------- amplifier
-* Input device in weak inversion at 3.5 uA, gate area near the sensor capacitance
+* Input device near weak inversion at about 4.5 uA
 xmin  fold in   vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.35 pd=29.2 ps=36.5
-* Fold sink 4 uA, long and strong so its noise stays under the input device's
+* Fold sink about 5 uA, long and strong so its noise stays under the input device's
 xmsk  fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=8 nf=1 ad=2.54 as=2.54 pd=18.1 ps=18.1
+xmsk2 fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsk3 fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsk4 fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmcn  out  cn   fold vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcp  out  cp   src vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Output branch 0.25 uA
-xmsrc src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* Output branch 0.6 uA, three copies of the ib diode. The cascode current sets
+* the fold pole, which must stay well above the loop's unity gain in reset.
+xms1  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* C_L on gate oxide, inverted at the output level. Its ratio to the small Cf
+* varies less over corners than a MIM ratio, because the perimeter share of a
+* 10 fF MIM moves by +22 / -19 % against +14 / -13 % for a large one.
+xcl   vss  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=5.2 nf=1 ad=1.51 as=1.51 pd=11.0 ps=11.0
 
 * ---------------------------------------------------------------- feedback
-* Cf 3.9 fF MIM, 40 uV/e- at the output
-xcf   in   fb   sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
-* Krummenacher pair, small so that the output node stays light. Rf = 2 / gm,
-* about 50 MOhm with a 4 nA tail, so Rf Cf = 200 ns: the long CR raises the
-* CR-RC2 peak factor to 0.4 at 250 ns peaking
-xmk1  kp   fb   kt   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmk2  in   kref kt   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Leakage path: the out side current is sourced back into in through a 2 us
-* low-pass (diode impedance and xmkc), so the pulse sees only the pair
-xmk3  kp   kp   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmk4  in   kp   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The low-pass capacitor goes to ground, so kp starts low on power-up and
-* xmk3 charges it at full strength. The current xmk4 floods into the input
-* meanwhile is taken by the reset switch. Referred to vdd, kp started above
-* its level and came down on the 2 nA of xmk1 alone, in about 15 us.
-xmkc  vss  kp   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cf 10 fF MIM, 16 uV/e- at the output
+xcf   in   fb   sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+* PMOS Krummenacher pair, small so that the output node stays light. The
+* reference side sources into the input, the output side feeds the leakage
+* mirror. Rf = 4 n Ut / I_K, about 45 MOhm with a 4 nA tail.
+xmk1  kn   fb   kt   kt  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmk2  in   kref kt   kt  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Leakage mirror: the output-side current is sunk from in through a 2 us
+* low-pass (diode impedance and xmkc), so the pulse sees only the pair and
+* the mirror carries the leakage
+xmk3  kn   kn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk4  in   kn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkc  kn   vss  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * ---------------------------------------------------------------- reset switch
-xrsn  in   rst  out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrsp  in   rstb out  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The switches reach the output through fb, like the rest of the feedback, so
+* that the loop benches break every feedback path at one node
+xrsn  in   rst  fb   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsp  in   rstb fb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The Krummenacher reference joins them, so the pair rests balanced during
-* reset and the leakage low-pass starts at its operating point
-xrkn  kref rst  out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrkp  kref rstb out  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset
+xrkn  kref rst  fb   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrkp  kref rstb fb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrip  rstb rst  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrin  rstb rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -116,9 +127,7 @@ xrr   ref  rr   out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12
 xrc   vss  ref  vss  vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * The track switch reaches the 0.5 pF through an always-on long device of
 * about 0.4 MOhm, so the capacitor does not load the amplifier output while it
-* tracks. Switched straight onto out it slowed the loop until it rang, and the
-* release kicked out by 0.7 V at ff, 70 C. The long device sits on the ref
-* side, where its own gate capacitance is off the output once the switch opens.
+* tracks
 xtsn  trk  track out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtsp  trk  trackb out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtr   trk  vdd  ref  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -130,5 +139,7 @@ cw1 in   0 5f
 cw2 out  0 3f
 cw3 fold 0 3f
 cw4 ref  0 2f
+cw5 kt   0 2f
+cw6 kn   0 2f
 
 .ends loupe_csa
