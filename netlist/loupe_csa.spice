@@ -23,15 +23,15 @@ xmp1  nd   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 xmnd  nd   nd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * 100 nA into the cascode and reference stacks
 xmp2  cn   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp3  kref ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp3  krd  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn4  cp   ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * About 5 nA into the output-reference replica
 xmp6  rr   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- Krummenacher tail
 * The tail sets Rf and so the decay, which the peak follows, so the chain is
-* sized for matching: 20 nA through an NMOS and a PMOS diode of 1 x 16, and six
-* PMOS units of the same size in series for about 5 nA.
+* sized for matching: 20 nA through an NMOS and a PMOS diode of 1 x 16, and eight
+* PMOS units of the same size in series for about 3.6 nA.
 xmp5  kd   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkd  kd   kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkm  kpd  kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,7 +41,9 @@ xmt2  kt2  kpd  kt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd
 xmt3  kt3  kpd  kt2 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt4  kt4  kpd  kt3 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt5  kt5  kpd  kt4 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt6  kt   kpd  kt5 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt6  kt6  kpd  kt5 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt7  kt7  kpd  kt6 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt8  kt   kpd  kt7 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- sink gate filter
 * The fold sink copies its reference current about 25 times over, noise
@@ -68,25 +70,25 @@ xmc3  cp   cp   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12
 
 * ---------------------------------------------------------------- Krummenacher reference
 * Two low-threshold diodes near the input level, filtered below the shaping band
-xmr1  kref kref rf2 rf2 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* by a long triode device (about 3 MOhm) into the gate capacitor, because the
+* reference side of the pair turns any noise on kref into input current
+xmr1  krd  krd  rf2 rf2 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr2  rf2  rf2  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrf  krd  vdd  kref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrc  vss  kref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ---------------------------------------------------------------- amplifier
 * Input device near weak inversion at about 4.5 uA
 xmin  fold in   vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.35 pd=29.2 ps=36.5
-* Fold sink about 5 uA, long and strong so its noise stays under the input device's
+* Fold sink about 4.8 uA, long and strong so its noise stays near the input
+* device's
 xmsk  fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=8 nf=1 ad=2.54 as=2.54 pd=18.1 ps=18.1
-xmsk2 fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsk3 fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsk4 fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmcn  out  cn   fold vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcp  out  cp   src vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Output branch 0.6 uA, three copies of the ib diode. The cascode current sets
-* the fold pole, which must stay well above the loop's unity gain in reset.
+* Output branch 0.2 uA, one copy of the ib diode. Its noise adds to the input
+* device's, and the fold pole it sets stays far above the loop's unity gain,
+* even in reset.
 xms1  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms2  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms3  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * C_L on gate oxide, inverted at the output level. Its ratio to the small Cf
 * varies less over corners than a MIM ratio, because the perimeter share of a
 * 10 fF MIM moves by +22 / -19 % against +14 / -13 % for a large one.
