@@ -29,21 +29,22 @@ xmn4  cp   ndf  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12
 xmp6  rr   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- Krummenacher tail
-* The tail sets Rf and so the decay, which the peak follows, so the chain is
-* sized for matching: 20 nA through an NMOS and a PMOS diode of 1 x 16, and eight
-* PMOS units of the same size in series for about 3.6 nA.
+* The tail sets Rf and so the decay: 20 nA through an NMOS and a PMOS diode of
+* 0.42 x 8, and eight PMOS units of the same size in series for about 3.6 nA.
+* Small units keep the gate line light, so the tail is up a few us after
+* power-up; units of 1 x 16 left the reset without a tail for 25 us.
 xmp5  kd   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkd  kd   kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkm  kpd  kd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkp  kpd  kpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt1  kt1  kpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2  kt2  kpd  kt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3  kt3  kpd  kt2 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4  kt4  kpd  kt3 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5  kt5  kpd  kt4 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt6  kt6  kpd  kt5 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt7  kt7  kpd  kt6 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt8  kt   kpd  kt7 vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkd  kd   kd   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkm  kpd  kd   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkp  kpd  kpd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt1  kt1  kpd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt2  kt2  kpd  kt1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt3  kt3  kpd  kt2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt4  kt4  kpd  kt3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt5  kt5  kpd  kt4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt6  kt6  kpd  kt5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt7  kt7  kpd  kt6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt8  kt   kpd  kt7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- sink gate filter
 * The fold sink copies its reference current about 25 times over, noise
@@ -70,11 +71,16 @@ xmc3  cp   cp   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12
 
 * ---------------------------------------------------------------- Krummenacher reference
 * Two low-threshold diodes near the input level, filtered below the shaping band
-* by a long triode device (about 3 MOhm) into the gate capacitor, because the
-* reference side of the pair turns any noise on kref into input current
+* by four long triode devices (above 1 MOhm at ff, 70 C) into the gate
+* capacitor, because the reference side of the pair turns any noise on kref
+* into input current. The reset switch pulls kref to the output through them,
+* so they must stay well above the output's drive of 0.2 uA.
 xmr1  krd  krd  rf2 rf2 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr2  rf2  rf2  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrf  krd  vdd  kref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf1 krd  vdd  kr1  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf2 kr1  vdd  kr2  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf3 kr2  vdd  kr3  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf4 kr3  vdd  kref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrc  vss  kref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ---------------------------------------------------------------- amplifier
@@ -92,7 +98,7 @@ xms1  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 * C_L on gate oxide, inverted at the output level. Its ratio to the small Cf
 * varies less over corners than a MIM ratio, because the perimeter share of a
 * 10 fF MIM moves by +22 / -19 % against +14 / -13 % for a large one.
-xcl   vss  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=5.2 nf=1 ad=1.51 as=1.51 pd=11.0 ps=11.0
+xcl   vss  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- feedback
 * Cf 10 fF MIM, 16 uV/e- at the output
@@ -107,7 +113,10 @@ xmk2  in   kref kt   kt  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.12 as=
 * the mirror carries the leakage
 xmk3  kn   kn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk4  in   kn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkc  kn   vss  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* The capacitor goes to vdd, so kn starts high at power-up and the diode pulls
+* it down to its level in a few us. Tied to vss it started low and the tail
+* current needed 30 us to charge it.
+xmkc  kn   vdd  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * ---------------------------------------------------------------- reset switch
 * The switches reach the output through fb, like the rest of the feedback, so
