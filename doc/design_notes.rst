@@ -23,8 +23,9 @@ current ratio. Ratios are now made of repeated identical devices.
 
 Shaper1 was first a PMOS pair over three NMOS diodes and gave -1.7 instead of
 -3, because the kit's PMOS has a weak-inversion slope factor of about 2 against
-1.45 for NMOS. Shaper1 is now an NMOS pair over two PMOS diodes (-2.6 to -2.8)
-and shaper2 a PMOS pair over two PMOS diodes, whose gain of -2 is set by
+1.35 to 1.45 for NMOS. Shaper1 is now an NMOS pair over two PMOS diodes (-2.4
+small-signal with the diodes' own conductance) and shaper2 a low-threshold
+PMOS pair over two low-threshold PMOS diodes, whose gain near -2 is set by
 geometry alone. The trim followers carry 100 nA each instead of 50 nA for the
 same reason.
 
@@ -75,11 +76,14 @@ tied to ground again and settles in about 3 us.
 8. Large-signal compression in shaper1
 ======================================
 
-At 4000 e- the 150 mV step at the shaper1 input starves one branch of the pair
-by a factor of about 50, its diode node slows, the peak moves from 196 ns to
-357 ns and the gain falls from 62 to 39 uV/e- (tt). The nonlinearity row is
-not met (4.9 to 9.0 %). This is the case the plan's review raised, and it is
-still open.
+With Cf = 3.9 fF the 150 mV step at the shaper1 input starved one branch of
+the pair by a factor of about 50 at 4000 e-, its diode node slowed, and the
+nonlinearity reached 4.9 to 9.0 %. Cf is now 10 fF and the first pole is the
+closed-loop rise of the CSA, so shaper1 sees at most about 50 mV (1.4 n Ut) and
+its starved branch keeps about 0.4 of its rest current. Shaper2 branches run at
+600 nA, so their nodes stay several times faster than the shaping poles even
+where a branch starves. The linearity bench gives 0.2 to 0.4 % at every
+corner.
 
 9. Trim bias settling
 =====================
@@ -133,3 +137,76 @@ took minutes, so the trim search finds trip points by bisection on operating
 points. Inside a control loop a vector belongs to the plot that was current
 when it was made, so values are copied into shell variables before each new
 analysis, and a shell variable loses a leading minus sign.
+
+14. Standard-threshold pair in shaper2
+======================================
+
+A pfet_01v8 pair of 20 um2 on the 0.8 V threshold lines needed 0.88 V of
+source-gate voltage and left its tail source 0.12 V from vdd at tt, in triode.
+The pair is now pfet_01v8_lvt of 40 um2 and each load diode 39 um2, which
+gives about 5.7 mV rms of shaper2 offset at the discriminator input.
+
+15. Load diodes out of weak inversion at the corners
+====================================================
+
+Two low-threshold PMOS diodes drop 0.5 V each at ss, 1.7 V, 0 C and only 0.14 V
+each at ff, 1.9 V, 70 C when they are wide. Narrow shaper1 diodes put the
+shaper1 pair in triode at ss (outputs at 0.61 V), and W/L = 16 diodes sat
+below 4 Ut at ff and cut the shaper1 gain by a fifth. Shaper1 diodes of
+W/L = 8 and shaper2 diodes of W/L = 20 hold both ends. The shaper2 outputs
+then sit at 1.0 V (ss_cold), 0.75 V (tt) and 0.45 V (ff_hot), and the
+follower outputs at 1.50, 1.13 and 0.69 V.
+
+16. Peaking time spread over corners
+====================================
+
+Every gm is I / (n Ut) with I from the beta multiplier, yet the shaper and
+follower nodes spread 1.6 to 2 times from ss_cold to ff_hot, and the
+Krummenacher decay spreads twice over, because its tail follows Ut / R and
+Cf is a 10 fF MIM whose perimeter share moves it by +22 / -19 % (a large MIM
+moves +14 / -13 %). C_L is therefore a gate-oxide capacitor: its ratio to Cf
+makes the CSA rise faster at ss_cold and slower at ff_hot, against the rest.
+The pulse bench still gives 319 ns at ss_cold, 263 ns at tt and 185 ns at
+ff_hot, so the peaking row is open at both extreme corners. Of the 134 ns
+spread, about 30 ns comes from the follower node of the trim core (tau 52, 34 and
+23 ns).
+
+17. Leakage mirror noise
+========================
+
+The noise bench gives the ENC of each source. The output device of the
+Krummenacher leakage mirror carries (I_K + I_L) / 2 into the input and gave
+about 105 e- of 146 e- at tt, the largest source. A mirror of five long devices
+in series, meant to move it toward moderate inversion, removed none of that
+noise and left no operating point at ss, 0 C. The tail was lowered from 4.7
+to 3.6 nA instead, and the reference that the pair compares with was filtered
+below the shaping band. The ENC is 139.7 e- at tt, 148.1 e- at ss_cold and
+142.4 e- at ff_hot.
+
+18. CSA at its rail after the reset
+===================================
+
+The first PMOS tail units (1 x 16) loaded the tail gate with about 1 pF, which
+the 20 nA diode took 25 us to charge after power-up, and the leakage mirror
+capacitor, tied to vss, then needed 30 us more on the tail current. The CSA
+output fell to 0.07 V after the reset and the calibration measured a gain of
+1 uV/e-. The tail units are now 0.42 x 8 and the mirror capacitor goes to
+vdd, so the diode pulls its gate down from above in a few us.
+
+19. Reset loop without gain at ff
+=================================
+
+In reset the Krummenacher reference is tied to the output, and the single
+triode device that filters the reference drew about 260 nA from it at ff,
+70 C, more than the 0.2 uA output branch. The amplifier sat at its rail and
+the reset loop had no gain. Four triode devices in series keep that current
+near 60 nA.
+
+20. ngspice noise by device
+===========================
+
+ngspice writes the integrated noise of every device to its noise2 plot only
+when .noise is given a summary interval. Devices inside subcircuits are named
+onoise_total.DEVICE with their parts after a dot, and a top-level diode
+onoise_total_d.NAME with its parts after an underscore.
+

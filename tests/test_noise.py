@@ -85,3 +85,51 @@ def test_flicker_density_is_exact_on_a_coarse_grid():
 def test_enc_rejects_bad_input(frequency, density, gain):
     with pytest.raises(ValueError):
         enc(frequency, density, gain)
+
+
+# --- Contributions by source ------------------------------------------------
+
+from loupe.noise import contributions, device_totals, group_of
+
+
+def test_device_totals_drop_parts_in_both_namings():
+    names = ["onoise_total",
+             "onoise_total.m.xch.xcsa.xmin.msky130_fd_pr__pfet_01v8",
+             "onoise_total.m.xch.xcsa.xmin.msky130_fd_pr__pfet_01v8.id",
+             "onoise_total_d.xsen.dleak",
+             "onoise_total_d.xsen.dleak_id",
+             "inoise_total.m.xch.xcsa.xmin.msky130_fd_pr__pfet_01v8"]
+    values = [5.0, 3e-3, 2.9e-3, 4e-3, 4e-3, 1.0]
+    devices = device_totals(names, values)
+    assert devices == {"m.xch.xcsa.xmin.msky130_fd_pr__pfet_01v8": 3e-3, "d.xsen.dleak": 4e-3}
+
+
+def test_groups_sum_in_quadrature_largest_first():
+    devices = {"m.xch.xcsa.xmk4.msky130_fd_pr__nfet_01v8": 3e-3,
+               "m.xch.xcsa.xmk3.msky130_fd_pr__nfet_01v8": 4e-3,
+               "d.xsen.dleak": 1e-3,
+               "m.xch.xsh1.xma.msky130_fd_pr__nfet_01v8_lvt": 2e-3}
+    shares = contributions(devices, 1e-4)
+    assert list(shares) == ["leakage_mirror", "shaper1", "sensor_leakage"]
+    assert shares["leakage_mirror"] == pytest.approx(50.0)
+    assert shares["sensor_leakage"] == pytest.approx(10.0)
+
+
+def test_group_of_keeps_the_input_device_apart_from_the_rest_of_the_csa():
+    assert group_of("m.xch.xcsa.xmin.msky130_fd_pr__pfet_01v8") == "csa_input"
+    assert group_of("m.xch.xcsa.xmcn.msky130_fd_pr__nfet_01v8") == "csa_other"
+    assert group_of("r.xunknown.r1") == "other"
+
+
+@pytest.mark.parametrize("names, values", [
+    (["inoise_total", "onoise_spectrum"], [1.0, 2.0]),
+    (["onoise_total.m.x1.m1"], [-1e-3]),
+])
+def test_device_totals_reject_bad_input(names, values):
+    with pytest.raises(ValueError):
+        device_totals(names, values)
+
+
+def test_contributions_reject_a_zero_gain():
+    with pytest.raises(ValueError):
+        contributions({"d.xsen.dleak": 1e-3}, 0.0)
