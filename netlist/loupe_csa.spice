@@ -20,7 +20,7 @@
 xmpd  ib   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 200 nA into the fold-sink reference
 xmp1  nd   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnd  nd   nd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmnd  nd   nd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * 100 nA into the cascode and reference stacks
 xmp2  cn   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3  krd  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -97,9 +97,9 @@ xmrc  vss  kref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=
 * ---------------------------------------------------------------- amplifier
 * Input device near weak inversion at about 4.5 uA
 xmin  fold in   vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.35 pd=29.2 ps=36.5
-* Fold sink about 4.8 uA, long and strong so its noise stays near the input
-* device's
-xmsk  fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=8 nf=1 ad=2.54 as=2.54 pd=18.1 ps=18.1
+* Fold sink about 4.8 uA, long so that its gm, and with it its noise, stays
+* well under the input device's; it keeps about 0.2 V above its Vdsat
+xmsk  fold ndf  vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=16 nf=1 ad=2.54 as=2.54 pd=18.1 ps=18.1
 xmcn  out  cn   fold vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcp  out  cp   src vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Output branch 0.2 uA, one copy of the ib diode. Its noise adds to the input
@@ -109,7 +109,7 @@ xms1  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 * C_L on gate oxide, inverted at the output level. Its ratio to the small Cf
 * varies less over corners than a MIM ratio, because the perimeter share of a
 * 10 fF MIM moves by +22 / -19 % against +14 / -13 % for a large one.
-xcl   vss  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl   vss  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=3.9 l=3.8 nf=1 ad=1.13 as=1.13 pd=8.4 ps=8.4
 
 * ---------------------------------------------------------------- feedback
 * Cf 10 fF MIM, 16 uV/e- at the output
