@@ -59,14 +59,14 @@ xmb   outp gb   tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=2.
 * ---------------------------------------------------------------- loads
 * Two low-threshold PMOS diodes per side to vss, each in its own n-well with
 * the bulk on its source and the gate on its lower terminal. With the pair,
-* 39 um2 each gives about 5.7 mV rms of offset at the discriminator input.
-* W/L = 40 at 400 nA puts the stack near 0.9 V at ss, 1.7 V, 0 C, where the
-* PMOS followers and the DAC of the trim keep about 0.3 V of headroom, and
+* 49 um2 each gives about 5.3 mV rms of offset at the discriminator input.
+* W/L = 25 at 400 nA puts the stack near 0.95 V at ss, 1.7 V, 0 C, where the
+* PMOS followers and the DAC of the trim keep about 0.2 V of headroom, and
 * keeps each diode above 5 Ut at ff, 1.9 V, 70 C, where the gain holds.
-xlp1  lp1  lp1  outp outp sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.22 as=5.8 pd=45.4 ps=51.0
-xlp2  vss  vss  lp1  lp1  sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.22 as=5.8 pd=45.4 ps=51.0
-xln1  ln1  ln1  outn outn sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.22 as=5.8 pd=45.4 ps=51.0
-xln2  vss  vss  ln1  ln1  sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.22 as=5.8 pd=45.4 ps=51.0
+xlp1  lp1  lp1  outp outp sky130_fd_pr__pfet_01v8_lvt w=35 l=1.4 nf=8 ad=4.57 as=5.08 pd=39.9 ps=44.8
+xlp2  vss  vss  lp1  lp1  sky130_fd_pr__pfet_01v8_lvt w=35 l=1.4 nf=8 ad=4.57 as=5.08 pd=39.9 ps=44.8
+xln1  ln1  ln1  outn outn sky130_fd_pr__pfet_01v8_lvt w=35 l=1.4 nf=8 ad=4.57 as=5.08 pd=39.9 ps=44.8
+xln2  vss  vss  ln1  ln1  sky130_fd_pr__pfet_01v8_lvt w=35 l=1.4 nf=8 ad=4.57 as=5.08 pd=39.9 ps=44.8
 
 * ---------------------------------------------------------------- wire
 cw1 outp 0 3f
