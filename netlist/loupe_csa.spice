@@ -11,8 +11,8 @@
 * C_in is mostly the fixed sensor capacitance, so tau_r follows 1 / gm, and so
 * the bias resistor, and not the capacitor corner.
 *
-* While rst = 1 (calibration) switches tie in, out and the Krummenacher
-* reference together. While track = 1 (hits disabled) ref follows out.
+* While rst = 1 (calibration) a switch ties in to out. While track = 1 (hits
+* disabled) ref follows out.
 
 .subckt loupe_csa vdd vss in out fb ref ib rst track
 
@@ -84,8 +84,7 @@ xmc3  cp   cp   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12
 * Two low-threshold diodes near the input level, filtered below the shaping band
 * by four long triode devices (above 1 MOhm at ff, 70 C) into the gate
 * capacitor, because the reference side of the pair turns any noise on kref
-* into input current. The reset switch pulls kref to the output through them,
-* so they must stay well above the output's drive of 0.2 uA.
+* into input current.
 xmr1  krd  krd  rf2 rf2 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr2  rf2  rf2  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrf1 krd  vdd  kr1  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -109,7 +108,7 @@ xms1  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 * C_L on gate oxide, inverted at the output level. Its ratio to the small Cf
 * varies less over corners than a MIM ratio, because the perimeter share of a
 * 10 fF MIM moves by +22 / -19 % against +14 / -13 % for a large one.
-xcl   vss  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=3.9 l=3.8 nf=1 ad=1.13 as=1.13 pd=8.4 ps=8.4
+xcl   vss  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=3.4 nf=1 ad=1.02 as=1.02 pd=7.6 ps=7.6
 
 * ---------------------------------------------------------------- feedback
 * Cf 10 fF MIM, 16 uV/e- at the output
@@ -134,10 +133,9 @@ xmkc  kn   vdd  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * that the loop benches break every feedback path at one node
 xrsn  in   rst  fb   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsp  in   rstb fb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The Krummenacher reference joins them, so the pair rests balanced during
-* reset
-xrkn  kref rst  fb   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrkp  kref rstb fb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The Krummenacher reference is not tied to them: in reset the output sits at
+* the input level, and kref pulled there recovered through its filter for
+* 20 us after the release at ss, 0 C
 xrip  rstb rst  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrin  rstb rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
