@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 * A 1 GH choke closes the loop for the operating point and opens it for AC,
 * where a 1 F capacitor injects the test signal into the feedback side. Every
-* feedback path of the CSA (Cf, the Krummenacher gate and the reset switches)
+* feedback path of the CSA (Cf, the Krummenacher gate and the reset switch)
 * hangs on fb. The amplifier keeps its real load (shaper1 and the wire) and
 * drives a replica of the feedback network that it no longer sees: a second
 * CSA with its own bias and sensor, whose fb takes the output and whose own

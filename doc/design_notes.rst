@@ -80,10 +80,10 @@ With Cf = 3.9 fF the 150 mV step at the shaper1 input starved one branch of
 the pair by a factor of about 50 at 4000 e-, its diode node slowed, and the
 nonlinearity reached 4.9 to 9.0 %. Cf is now 10 fF and the first pole is the
 closed-loop rise of the CSA, so shaper1 sees at most about 50 mV (1.4 n Ut) and
-its starved branch keeps about 0.4 of its rest current. Shaper2 branches run at
-600 nA, so their nodes stay several times faster than the shaping poles even
-where a branch starves. The linearity bench gives 0.2 to 0.4 % at every
-corner.
+its starved branch keeps at least 0.42 of its rest current. Shaper2 branches
+run at 400 nA, so their nodes stay faster than the shaping poles where a
+branch starves (note 21). The linearity bench gives 0.3 to 0.9 % over the
+corners.
 
 9. Trim bias settling
 =====================
@@ -143,45 +143,57 @@ analysis, and a shell variable loses a leading minus sign.
 
 A pfet_01v8 pair of 20 um2 on the 0.8 V threshold lines needed 0.88 V of
 source-gate voltage and left its tail source 0.12 V from vdd at tt, in triode.
-The pair is now pfet_01v8_lvt of 40 um2 and each load diode 39 um2, which
-gives about 5.7 mV rms of shaper2 offset at the discriminator input.
+The pair is now pfet_01v8_lvt of 40 um2 and each load diode 49 um2, which
+gives about 5.3 mV rms of shaper2 offset at the discriminator input.
 
 15. Load diodes out of weak inversion at the corners
 ====================================================
 
-Two low-threshold PMOS diodes drop 0.5 V each at ss, 1.7 V, 0 C and only 0.14 V
-each at ff, 1.9 V, 70 C when they are wide. Narrow shaper1 diodes put the
-shaper1 pair in triode at ss (outputs at 0.61 V), and W/L = 16 diodes sat
-below 4 Ut at ff and cut the shaper1 gain by a fifth. Shaper1 diodes of
-W/L = 8 and shaper2 diodes of W/L = 20 hold both ends. The shaper2 outputs
-then sit at 1.0 V (ss_cold), 0.75 V (tt) and 0.45 V (ff_hot), and the
-follower outputs at 1.50, 1.13 and 0.69 V.
+Two low-threshold PMOS diodes drop about 0.5 V each at ss, 1.7 V, 0 C and
+under 0.2 V each at ff, 1.9 V, 70 C. Narrow shaper1 diodes put the shaper1
+pair in triode at ss (outputs at 0.61 V), and W/L = 16 diodes sat below 4 Ut
+at ff and cut the shaper1 gain by a fifth. Shaper2 diodes of W/L = 20 put the
+follower outputs at 1.58 V at ss, 0.12 V from the 1.7 V supply, which left the
+DAC of the trim in triode and slowed the follower node to 57 ns. W/L = 8 in
+shaper1 and W/L = 25 in shaper2 hold both ends: at ss_cold the shaper2
+outputs sit at 0.97 V and the DAC keeps 0.21 V, and at ff_hot the follower
+outputs sit at 0.61 V and the discriminator tail keeps 0.18 V.
 
 16. Peaking time spread over corners
 ====================================
 
-Every gm is I / (n Ut) with I from the beta multiplier, yet the shaper and
-follower nodes spread 1.6 to 2 times from ss_cold to ff_hot, and the
-Krummenacher decay spreads twice over, because its tail follows Ut / R and
+With the first bias the peaking time was 319 ns at ss_cold and 185 ns at
+ff_hot, a ratio of 1.7 against the window's 1.5. Three causes were found and
+fixed:
+
+- The bias output devices were wider than the core diode, and the kit's
+  binned models moved that ratio by 10 % over the corners. Every NMOS of the
+  core and the outputs is now a 2 x 2 unit, and the Krummenacher tail is fed
+  from copies of the ib diode.
+- The core current n Ut ln(8) / R fell by 40 % from ff_hot to ss_cold, while
+  the PMOS slope factors rose, so every node's gm fell by a third. A
+  high-threshold copy of the PMOS mirror now returns a share of the core
+  current that grows with temperature and with a fast process, and the
+  block outputs move by only 22 % from ss_cold to ff_hot.
+- The follower node of the trim core slowed at ss_cold while its DAC was in
+  triode (note 15).
+
 Cf is a 10 fF MIM whose perimeter share moves it by +22 / -19 % (a large MIM
-moves +14 / -13 %). C_L is therefore a gate-oxide capacitor: its ratio to Cf
+moves +14 / -13 %), so C_L is a gate-oxide capacitor, and its ratio to Cf
 makes the CSA rise faster at ss_cold and slower at ff_hot, against the rest.
-The pulse bench still gives 319 ns at ss_cold, 263 ns at tt and 185 ns at
-ff_hot, so the peaking row is open at both extreme corners. Of the 134 ns
-spread, about 30 ns comes from the follower node of the trim core (tau 52, 34 and
-23 ns).
+The pulse bench gives 290 ns at ss_cold, 279 ns at tt and 210 ns at ff_hot.
 
 17. Leakage mirror noise
 ========================
 
 The noise bench gives the ENC of each source. The output device of the
-Krummenacher leakage mirror carries (I_K + I_L) / 2 into the input and gave
-about 105 e- of 146 e- at tt, the largest source. A mirror of five long devices
-in series, meant to move it toward moderate inversion, removed none of that
-noise and left no operating point at ss, 0 C. The tail was lowered from 4.7
-to 3.6 nA instead, and the reference that the pair compares with was filtered
-below the shaping band. The ENC is 139.7 e- at tt, 148.1 e- at ss_cold and
-142.4 e- at ff_hot.
+Krummenacher leakage mirror carries (I_K + I_L) / 2 into the input and gives
+about 100 e- of the 135 e- at tt, the largest source. A mirror of five long
+devices in series, meant to move it toward moderate inversion, removed none of
+that noise and left no operating point at ss, 0 C. The tail was lowered from
+4.7 to 2.6 nA instead, the reference that the pair compares with was
+filtered below the shaping band, and the fold sink was made twice as long,
+which halved its share.
 
 18. CSA at its rail after the reset
 ===================================
@@ -193,14 +205,18 @@ output fell to 0.07 V after the reset and the calibration measured a gain of
 1 uV/e-. The tail units are now 0.42 x 8 and the mirror capacitor goes to
 vdd, so the diode pulls its gate down from above in a few us.
 
-19. Reset loop without gain at ff
-=================================
+19. Krummenacher reference in reset
+===================================
 
-In reset the Krummenacher reference is tied to the output, and the single
-triode device that filters the reference drew about 260 nA from it at ff,
-70 C, more than the 0.2 uA output branch. The amplifier sat at its rail and
-the reset loop had no gain. Four triode devices in series keep that current
-near 60 nA.
+In reset the switch ties in to out, and the first cut also tied the
+Krummenacher reference to them. With a single triode device filtering the
+reference, that tie drew about 260 nA from the output at ff, 70 C, more than
+the 0.2 uA output branch, and the reset loop had no gain. With four devices
+in series, the reference, pulled down to the input level (0.68 V at ss, 0 C),
+recovered through the filter for 20 us after the release, the shaper1
+reference tracked a moving output, and the 600 e- pulse gave no hit at
+ss_cold. The reference is now never tied, so only the output moves at the
+release, in about 4 us.
 
 20. ngspice noise by device
 ===========================
@@ -210,3 +226,13 @@ when .noise is given a summary interval. Devices inside subcircuits are named
 onoise_total.DEVICE with their parts after a dot, and a top-level diode
 onoise_total_d.NAME with its parts after an underscore.
 
+21. Starved shaper2 branches
+============================
+
+At 4000 e- the shaper1 pair keeps at least 0.42 of its rest current in its
+starved branch, so the node that carries the second pole stays within the
+quarter rule. The shaper2 pair sees about 100 mV and its starved branch falls
+to 0.22 (tt), 0.26 (ss_cold) and 0.36 (ff_hot) of rest. Its nodes settle in
+11 to 15 ns at rest, about half of the shaper1 pole rather than a fifth, since
+more current would lift its outputs and take the headroom of note 15. The
+linearity bench gives at most 0.9 % (ff_hot), so the case is kept as it is.
