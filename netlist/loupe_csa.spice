@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 * Positive input charge moves out down by Q / Cf. The feedback network hangs on
 * fb, which the channel ties to out, so the loop benches can break the loop
-* there. ref is the output's own DC level, low-passed at 25 us, which shaper1
+* there. ref is the output's own DC level, low-passed at 50 us, which shaper1
 * takes as its reference. The bias block sinks 200 nA from ib.
 *
 * The closed-loop rise, tau_r = C_L C_in / (gm Cf), is the first shaping pole.
@@ -139,11 +139,10 @@ xrip  rstb rst  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 xrin  rstb rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- output reference
-* Weak-inversion resistor at the replica's gate voltage, two copies scaled to
-* about 0.5 nA equivalent, R = Ut / I near 50 MOhm into 0.5 pF (25 us)
+* Weak-inversion resistor at the replica's gate voltage, W/L scaled to about
+* 0.25 nA equivalent, R = Ut / I near 100 MOhm into 0.5 pF
 xrrd  rr   rr   out  vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrr1  ref  rr   out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrr2  ref  rr   out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrr   ref  rr   out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrc   vss  ref  vss  vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * The track switch reaches the 0.5 pF through an always-on long device of
 * about 0.4 MOhm, so the capacitor does not load the amplifier output while it

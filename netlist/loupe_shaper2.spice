@@ -28,19 +28,13 @@ xcca  inp  ga   sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 xccb  inn  gb   sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
 * ---------------------------------------------------------------- active resistors
-* Weak inversion at the replica's gate voltage, three copies scaled by W/L to
-* about 3 nA equivalent, R = Ut / I near 8 MOhm and a coupling time constant
-* near 5 us, so that the level shifts that the CSA leaves after its reset have
-* died out before the pulses. A short device keeps its channel capacitance off
-* the coupled node.
+* Weak inversion at the replica's gate voltage, scaled by W/L to about 1 nA
+* equivalent, R = Ut / I near 25 MOhm and a coupling time constant near 15 us.
+* A short device keeps its channel capacitance off the coupled node.
 xrda  ra   ra   vt2  vss  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdb  rb   rb   vt1  vss  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xraa1 ga   ra   vt2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xraa2 ga   ra   vt2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xraa3 ga   ra   vt2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrab1 gb   rb   vt1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrab2 gb   rb   vt1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrab3 gb   rb   vt1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xraa  ga   ra   vt2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrab  gb   rb   vt1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- hold switches
 * Minimum transmission gates, so the charge left on the 600 fF at release is small
