@@ -135,6 +135,11 @@ xrsp  in   rstb fb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 * The Krummenacher reference is not tied to them: in reset the output sits at
 * the input level, and kref pulled there recovered through its filter for
 * 20 us after the release at ss, 0 C
+* In reset the loop runs at unity feedback, so a 600 fF gate capacitor joins
+* the output to keep its unity gain near 11 MHz, well below the fold pole
+xrcn  rcap rst  out  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrcp  rcap rstb out  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrcc  vss  rcap vss  vss sky130_fd_pr__nfet_01v8_lvt w=9 l=9 nf=1 ad=2.61 as=2.61 pd=18.6 ps=18.6
 xrip  rstb rst  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrin  rstb rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
