@@ -181,7 +181,7 @@ fixed:
 Cf is a 10 fF MIM whose perimeter share moves it by +22 / -19 % (a large MIM
 moves +14 / -13 %), so C_L is a gate-oxide capacitor, and its ratio to Cf
 makes the CSA rise faster at ss_cold and slower at ff_hot, against the rest.
-The pulse bench gives 290 ns at ss_cold, 279 ns at tt and 210 ns at ff_hot.
+The pulse bench gives 290 ns at ss_cold, 277 ns at tt and 210 ns at ff_hot.
 
 17. Leakage mirror noise
 ========================
@@ -216,7 +216,9 @@ in series, the reference, pulled down to the input level (0.68 V at ss, 0 C),
 recovered through the filter for 20 us after the release, the shaper1
 reference tracked a moving output, and the 600 e- pulse gave no hit at
 ss_cold. The reference is now never tied, so only the output moves at the
-release, in about 4 us.
+release, in about 4 us. Its capacitor had also slowed the unity-feedback loop
+in reset, whose phase margin fell to 30 deg without it, so a 600 fF gate
+capacitor is switched onto the output while rst = 1 (73 to 82 deg).
 
 20. ngspice noise by device
 ===========================
@@ -236,3 +238,16 @@ to 0.22 (tt), 0.26 (ss_cold) and 0.36 (ff_hot) of rest. Its nodes settle in
 11 to 15 ns at rest, about half of the shaper1 pole rather than a fifth, since
 more current would lift its outputs and take the headroom of note 15. The
 linearity bench gives at most 0.9 % (ff_hot), so the case is kept as it is.
+
+22. Double hit at ss_cold
+=========================
+
+At ss_cold the whole-channel bench gives two hits for the 600 e- pulse: the
+discriminator output rises 266 ns after the injection, falls 25 ns later and
+rises again for 0.6 us. The pulse at the discriminator input rises
+monotonically (pulse bench), and tt and ff_hot give one hit. The crossing
+comes late, near the top of the pulse where the input moves slowly, and the
+gain monitor of that bench reads 2.03 for vt1 - vt2 against 1.69 from the
+operating point, because the monitor channel has not settled 5 us after its
+own reset. The case is open.
+
