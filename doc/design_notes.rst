@@ -23,8 +23,9 @@ current ratio. Ratios are now made of repeated identical devices.
 
 Shaper1 was first a PMOS pair over three NMOS diodes and gave -1.7 instead of
 -3, because the kit's PMOS has a weak-inversion slope factor of about 2 against
-1.45 for NMOS. Shaper1 is now an NMOS pair over two PMOS diodes (-2.6 to -2.8)
-and shaper2 a PMOS pair over two PMOS diodes, whose gain of -2 is set by
+1.35 to 1.45 for NMOS. Shaper1 is now an NMOS pair over two PMOS diodes (-2.4
+small-signal with the diodes' own conductance) and shaper2 a low-threshold
+PMOS pair over two low-threshold PMOS diodes, whose gain near -2 is set by
 geometry alone. The trim followers carry 100 nA each instead of 50 nA for the
 same reason.
 
@@ -75,11 +76,14 @@ tied to ground again and settles in about 3 us.
 8. Large-signal compression in shaper1
 ======================================
 
-At 4000 e- the 150 mV step at the shaper1 input starves one branch of the pair
-by a factor of about 50, its diode node slows, the peak moves from 196 ns to
-357 ns and the gain falls from 62 to 39 uV/e- (tt). The nonlinearity row is
-not met (4.9 to 9.0 %). This is the case the plan's review raised, and it is
-still open.
+With Cf = 3.9 fF the 150 mV step at the shaper1 input starved one branch of
+the pair by a factor of about 50 at 4000 e-, its diode node slowed, and the
+nonlinearity reached 4.9 to 9.0 %. Cf is now 10 fF and the first pole is the
+closed-loop rise of the CSA, so shaper1 sees at most about 50 mV (1.4 n Ut) and
+its starved branch keeps at least 0.42 of its rest current. Shaper2 branches
+run at 400 nA, so their nodes stay faster than the shaping poles where a
+branch starves (note 28). The linearity bench gives 0.3 to 0.9 % over the
+corners.
 
 9. Trim bias settling
 =====================
@@ -148,8 +152,7 @@ when it was made, so values are copied into shell variables before each new
 analysis, and a shell variable loses a leading minus sign.
 
 14. Trim range of long followers
-================================
-
+=========================
 Followers of 5 x 10 um, sized for matching, ran in moderate inversion, where
 the level shift per step is larger than n Ut. The trim covered +-64 mV with
 steps of 0.94 to 1.15 mV at ss_cold, above the 0.9 mV allowed. Followers of
@@ -222,3 +225,117 @@ The 50 um2 followers of note 14 load the shaper2 outputs as well. They add
 of 8 x 2 um added none. Standard-threshold followers of 8 x 2 um, which would
 match as well, leave the DAC no headroom at ss_cold. This is open, and the
 defined second pole of shaper2 has to include this load.
+=======
+21. Standard-threshold pair in shaper2
+======================================
+
+A pfet_01v8 pair of 20 um2 on the 0.8 V threshold lines needed 0.88 V of
+source-gate voltage and left its tail source 0.12 V from vdd at tt, in triode.
+The pair is now pfet_01v8_lvt of 40 um2 and each load diode 49 um2, which
+gives about 5.3 mV rms of shaper2 offset at the discriminator input.
+
+22. Load diodes out of weak inversion at the corners
+====================================================
+
+Two low-threshold PMOS diodes drop about 0.5 V each at ss, 1.7 V, 0 C and
+under 0.2 V each at ff, 1.9 V, 70 C. Narrow shaper1 diodes put the shaper1
+pair in triode at ss (outputs at 0.61 V), and W/L = 16 diodes sat below 4 Ut
+at ff and cut the shaper1 gain by a fifth. Shaper2 diodes of W/L = 20 put the
+follower outputs at 1.58 V at ss, 0.12 V from the 1.7 V supply, which left the
+DAC of the trim in triode and slowed the follower node to 57 ns. W/L = 8 in
+shaper1 and W/L = 25 in shaper2 hold both ends: at ss_cold the shaper2
+outputs sit at 0.97 V and the DAC keeps 0.21 V, and at ff_hot the follower
+outputs sit at 0.61 V and the discriminator tail keeps 0.18 V.
+
+23. Peaking time spread over corners
+====================================
+
+With the first bias the peaking time was 319 ns at ss_cold and 185 ns at
+ff_hot, a ratio of 1.7 against the window's 1.5. Three causes were found and
+fixed:
+
+- The bias output devices were wider than the core diode, and the kit's
+  binned models moved that ratio by 10 % over the corners. Every NMOS of the
+  core and the outputs is now a 2 x 2 unit, and the Krummenacher tail is fed
+  from copies of the ib diode.
+- The core current n Ut ln(8) / R fell by 40 % from ff_hot to ss_cold, while
+  the PMOS slope factors rose, so every node's gm fell by a third. A
+  high-threshold copy of the PMOS mirror now returns a share of the core
+  current that grows with temperature and with a fast process, and the
+  block outputs move by only 22 % from ss_cold to ff_hot.
+- The follower node of the trim core slowed at ss_cold while its DAC was in
+  triode (note 22).
+
+Cf is a 10 fF MIM whose perimeter share moves it by +22 / -19 % (a large MIM
+moves +14 / -13 %), so C_L is a gate-oxide capacitor, and its ratio to Cf
+makes the CSA rise faster at ss_cold and slower at ff_hot, against the rest.
+The pulse bench gives 290 ns at ss_cold, 277 ns at tt and 210 ns at ff_hot.
+
+24. Leakage mirror noise
+========================
+
+The noise bench gives the ENC of each source. The output device of the
+Krummenacher leakage mirror carries (I_K + I_L) / 2 into the input and gives
+about 100 e- of the 135 e- at tt, the largest source. A mirror of five long
+devices in series, meant to move it toward moderate inversion, removed none of
+that noise and left no operating point at ss, 0 C. The tail was lowered from
+4.7 to 2.6 nA instead, the reference that the pair compares with was
+filtered below the shaping band, and the fold sink was made twice as long,
+which halved its share.
+
+25. CSA at its rail after the reset
+===================================
+
+The first PMOS tail units (1 x 16) loaded the tail gate with about 1 pF, which
+the 20 nA diode took 25 us to charge after power-up, and the leakage mirror
+capacitor, tied to vss, then needed 30 us more on the tail current. The CSA
+output fell to 0.07 V after the reset and the calibration measured a gain of
+1 uV/e-. The tail units are now 0.42 x 8 and the mirror capacitor goes to
+vdd, so the diode pulls its gate down from above in a few us.
+
+26. Krummenacher reference in reset
+===================================
+
+In reset the switch ties in to out, and the first cut also tied the
+Krummenacher reference to them. With a single triode device filtering the
+reference, that tie drew about 260 nA from the output at ff, 70 C, more than
+the 0.2 uA output branch, and the reset loop had no gain. With four devices
+in series, the reference, pulled down to the input level (0.68 V at ss, 0 C),
+recovered through the filter for 20 us after the release, the shaper1
+reference tracked a moving output, and the 600 e- pulse gave no hit at
+ss_cold. The reference is now never tied, so only the output moves at the
+release, in about 4 us. Its capacitor had also slowed the unity-feedback loop
+in reset, whose phase margin fell to 30 deg without it, so a 600 fF gate
+capacitor is switched onto the output while rst = 1 (73 to 82 deg).
+
+27. ngspice noise by device
+===========================
+
+ngspice writes the integrated noise of every device to its noise2 plot only
+when .noise is given a summary interval. Devices inside subcircuits are named
+onoise_total.DEVICE with their parts after a dot, and a top-level diode
+onoise_total_d.NAME with its parts after an underscore.
+
+28. Starved shaper2 branches
+============================
+
+At 4000 e- the shaper1 pair keeps at least 0.42 of its rest current in its
+starved branch, so the node that carries the second pole stays within the
+quarter rule. The shaper2 pair sees about 100 mV and its starved branch falls
+to 0.22 (tt), 0.26 (ss_cold) and 0.36 (ff_hot) of rest. Its nodes settle in
+11 to 15 ns at rest, about half of the shaper1 pole rather than a fifth, since
+more current would lift its outputs and take the headroom of note 22. The
+linearity bench gives at most 0.9 % (ff_hot), so the case is kept as it is.
+
+29. Double hit at ss_cold
+=========================
+
+At ss_cold the whole-channel bench gives two hits for the 600 e- pulse: the
+discriminator output rises 266 ns after the injection, falls 25 ns later and
+rises again for 0.6 us. The pulse at the discriminator input rises
+monotonically (pulse bench), and tt and ff_hot give one hit. The crossing
+comes late, near the top of the pulse where the input moves slowly, and the
+gain monitor of that bench reads 2.03 for vt1 - vt2 against 1.69 from the
+operating point, because the monitor channel has not settled 5 us after its
+own reset. The case is open.
+
