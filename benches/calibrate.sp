@@ -8,12 +8,13 @@ LOUPE calibrate: whole channel with its controller from power-up
 * d_cosim and Icarus, and 600 e- at 84 us and 150 e- at 90 us follow.
 *
 * A reference channel (xref), the same netlist, measures at code 64 the gain
-* from vt1 - vt2 (14 to 20 us) and the charge gain (26 us). The run pauses at
-* 29 us and sets the threshold lines of the channel under test to 400 e-,
-* which matter only once its calibration ends. From 30 us a slow reference
+* from vt1 - vt2 (20 to 26 us, once the trim bias has settled) and the charge
+* gain (32 us). The run pauses at 35 us and sets the threshold lines of the
+* channel under test to 400 e-, which matter only once its calibration ends.
+* From 36 us a slow reference
 * search in the bench (4 us of settling and one sample a bit, so a DC answer)
 * finds on the reference channel the code that nulls the offset, and its
-* supply falls at 59 us. The search shares the controller's Icarus image,
+* supply falls at 65 us. The search shares the controller's Icarus image,
 * because ngspice runs one image a simulation and cannot restart it for an
 * operating-point search after the transient.
 
@@ -46,19 +47,19 @@ xinj   in step loupe_inject
 vstep  step   0     pwl 0 0 84u 0 84.001u 56.55m 90u 56.55m 90.001u 70.69m
 
 * ---------------------------------------------------------------- reference channel
-vrdd   rdds   0     pwl 0 0 1u {vdd} 59u {vdd} 59.1u 0
+vrdd   rdds   0     pwl 0 0 1u {vdd} 65u {vdd} 65.1u 0
 rrdd   rdds   rdd   10
 vrt1   rt1s   0     0.8
 rrt1   rt1s   rt1   1k
 crt1   rt1    0     1p
-vrt2   rt2s   0     pwl 0 0.8 16u 0.8 16.001u {0.8-dvcal} 20u {0.8-dvcal} 20.001u 0.8
+vrt2   rt2s   0     pwl 0 0.8 22u 0.8 22.001u {0.8-dvcal} 26u {0.8-dvcal} 26.001u 0.8
 rrt2   rt2s   rt2   1k
 crt2   rt2    0     1p
-vrcal  rcals  0     pwl 0 0 1u {vdd} 14u {vdd} 14.001u 0 29u 0 29.001u {vdd}
+vrcal  rcals  0     pwl 0 0 1u {vdd} 20u {vdd} 20.001u 0 35u 0 35.001u {vdd}
 rrcal  rcals  rcal  1k
-vrhit  rhits  0     pwl 0 0 21u 0 21.001u {vdd} 29u {vdd} 29.001u 0
+vrhit  rhits  0     pwl 0 0 27u 0 27.001u {vdd} 35u {vdd} 35.001u 0
 rrhit  rhits  rhiten 1k
-vrrun  rruns  0     pwl 0 0 30u 0 30.001u {vdd}
+vrrun  rruns  0     pwl 0 0 36u 0 36.001u {vdd}
 rrrun  rruns  rrun  1k
 rrc0   rcode0 rc0   1k
 rrc1   rcode1 rc1   1k
@@ -72,7 +73,7 @@ xref   rdd 0 rin rt1 rt2 rcal rc0 rc1 rc2 rc3 rc4 rc5 rc6 rhiten
 +      rhit rcomp loupe_channel
 xrsen  rin hv loupe_sensor
 xrinj  rin rstep loupe_inject
-vrstep rstep  0     pwl 0 0 26u 0 26.001u {qcal*1.602177e-19/1.7e-15}
+vrstep rstep  0     pwl 0 0 32u 0 32.001u {qcal*1.602177e-19/1.7e-15}
 
 * ---------------------------------------------------------------- clock and reset
 vclk   clks   0     pulse 0 {vdd} 0 1n 1n {tclk/2-1n} {tclk}
@@ -109,22 +110,22 @@ set wr_singlescale
 save v(clk) v(rst_n) v(done) v(hit) v(cal) v(xref.dp) v(xref.dn)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(rdone)
 +    v(rcode0) v(rcode1) v(rcode2) v(rcode3) v(rcode4) v(rcode5) v(rcode6)
-stop when time > 29u
+stop when time > 35u
 tran 5n 96u
 
 * Reference: gain from vt1 - vt2, and charge gain
 let rdiff = v(xref.dp) - v(xref.dn)
-meas tran rest_zero find rdiff at = 15.9u
-meas tran rest_step find rdiff at = 19.9u
-meas tran pulse_base find rdiff at = 25.9u
-meas tran pulse_peak max rdiff from = 26u to = 28.9u
+meas tran rest_zero find rdiff at = 21.9u
+meas tran rest_step find rdiff at = 25.9u
+meas tran pulse_base find rdiff at = 31.9u
+meas tran pulse_peak max rdiff from = 32u to = 34.9u
 let vt_gain = (rest_zero - rest_step) / 10m
 let charge_gain = (pulse_peak - pulse_base) / 2000
 let threshold_volts = 400 * charge_gain / vt_gain
 let vt2_level = 0.8 - threshold_volts
 print vt_gain charge_gain threshold_volts
 alter vvt2 dc = $&vt2_level
-echo "progress: 29 of 96 us"
+echo "progress: 35 of 96 us"
 
 * Progress marks for a long run
 delete all

@@ -107,7 +107,7 @@ xms1  src  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 * C_L on gate oxide, inverted at the output level. Its ratio to the small Cf
 * varies less over corners than a MIM ratio, because the perimeter share of a
 * 10 fF MIM moves by +22 / -19 % against +14 / -13 % for a large one.
-xcl   vss  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=3.4 nf=1 ad=1.02 as=1.02 pd=7.6 ps=7.6
+xcl   vss  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4.6 nf=1 ad=1.02 as=1.02 pd=7.6 ps=7.6
 
 * ---------------------------------------------------------------- feedback
 * Cf 10 fF MIM, 16 uV/e- at the output
