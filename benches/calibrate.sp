@@ -11,12 +11,13 @@ LOUPE calibrate: whole channel with its controller from power-up
 * from vt1 - vt2 (20 to 26 us, once the trim bias has settled) and the charge
 * gain (32 us). The run pauses at 35 us and sets the threshold lines of the
 * channel under test to 400 e-, which matter only once its calibration ends.
-* From 36 us a slow reference
-* search in the bench (4 us of settling and one sample a bit, so a DC answer)
-* finds on the reference channel the code that nulls the offset, and its
-* supply falls at 65 us. The search shares the controller's Icarus image,
-* because ngspice runs one image a simulation and cannot restart it for an
-* operating-point search after the transient.
+* From 36 us a slow reference search in the bench (4 us of settling and one
+* sample a bit, so a DC answer) finds on the reference channel the code that
+* nulls the offset. The search shares the controller's Icarus image, because
+* ngspice runs one image a simulation and cannot restart it for an
+* operating-point search after the transient. The reference stays powered to
+* the end, because a falling supply made ngspice step back in time past the
+* co-simulation, which Icarus refuses.
 
 .param tclk     = 500n
 .param trelease = 21.25u
@@ -47,7 +48,7 @@ xinj   in step loupe_inject
 vstep  step   0     pwl 0 0 84u 0 84.001u 56.55m 90u 56.55m 90.001u 70.69m
 
 * ---------------------------------------------------------------- reference channel
-vrdd   rdds   0     pwl 0 0 1u {vdd} 65u {vdd} 65.1u 0
+vrdd   rdds   0     pwl 0 0 1u {vdd}
 rrdd   rdds   rdd   10
 vrt1   rt1s   0     0.8
 rrt1   rt1s   rt1   1k

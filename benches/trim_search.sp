@@ -179,5 +179,35 @@ let threshold_e = ($low + $high) / 2
 let bracket_low = $low
 let bracket_high = $high
 print threshold_e bracket_low bracket_high
+
+* ---------------------------------------------------------------- other temperature
+* For the recalibration run the code and the lines are kept and the threshold
+* is found again at another temperature, set after every reset because reset
+* restores the deck's own.
+if @SHIFT@ ne 0
+  set low = @Q_LOW@
+  set high = @Q_HIGH@
+  set step = 0
+  while $step lt @Q_STEPS@
+    let middle = ($low + $high) / 2
+    set middle_text = "$&middle"
+    alterparam q = $middle_text
+    reset
+    option temp = @SHIFTED_TEMP@
+    tran 2n 2.5u
+    meas tran fired max v(comp) from = 1u to = 2.5u
+    if fired gt @HALF@
+      set high = $middle_text
+    else
+      set low = $middle_text
+    end
+    let next = $step + 1
+    set step = "$&next"
+  end
+  let threshold_shifted_e = ($low + $high) / 2
+  let shifted_low = $low
+  let shifted_high = $high
+  print threshold_shifted_e shifted_low shifted_high
+end
 .endc
 .end

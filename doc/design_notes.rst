@@ -339,3 +339,42 @@ gain monitor of that bench reads 2.03 for vt1 - vt2 against 1.69 from the
 operating point, because the monitor channel has not settled 5 us after its
 own reset. The case is open.
 
+
+30. Nulling code searched between analyses
+==========================================
+
+The calibrate bench first searched the nulling code by operating points on a
+reference channel before and then after the transient. ngspice starts the
+co-simulated controller once a run, so every further analysis printed
+warnings from d_cosim and the sign-off voided the run. A staircase of every
+code at 200 ns a code read two codes high, because the trim output settles
+for about 1 us after a code change. The reference channel now runs a slow
+successive approximation of its own (4 us of settling and one sample a bit)
+from the same Icarus image as the controller, within the one transient.
+
+31. Reference channel switched off
+==================================
+
+Switching the reference channel's supply off at 65 us made ngspice step back
+in time at ss_cold after Icarus had advanced, and the run stopped with a time
+reversal in the co-simulation. The reference now stays powered to the end.
+
+32. Start-up bench blind to a dead reference
+============================================
+
+The start-up bench measured the settling of the reference gate to 95 % of its
+own final level, so a reference that never started, resting at zero current,
+passed with a start-up time near zero. The bench now also takes the channel's
+supply current at the end, less the threshold-line divider, and counts a
+channel that draws less than 1 uA as not started (1 ms).
+
+33. Follower node of the drawn trim core
+========================================
+
+With the trim core extracted, the bit lines (15 to 61 fF each) and the
+follower wells loaded the follower outputs, and the peaking time grew by about
+70 ns at tt (348 ns against 279 ns on the schematic). The trim bias is now
+four times larger (200 nA from the bias block), which scales every current of
+the core, the range and steps in millivolts stay as they were, and the CSA load
+capacitor was lengthened from 3.4 to 4.6 um to centre the window with the
+core extracted (280, 290 and 207 ns at tt, ss_cold and ff_hot).

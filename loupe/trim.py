@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import argparse
 import math
 import os
 import re
@@ -88,8 +89,13 @@ FIELD = re.compile(r"@([A-Z_0-9]+)@")
 
 def search_deck(header: str, netlist: str, vdd: float, low: float = 0.0, high: float = 1200.0,
                 steps: int = 9, channel: str | None = None, sensor: str | None = None,
-                cells: str = KIT_CELLS, template: Path = DECK) -> str:
-    """The search deck of benches/ with its paths and numbers filled in."""
+                cells: str = KIT_CELLS, template: Path = DECK,
+                shifted_temp: float | None = None) -> str:
+    """The search deck of benches/ with its paths and numbers filled in.
+
+    With shifted_temp the deck also finds the threshold at that temperature,
+    keeping the code and the lines of the search.
+    """
     values = {
         "HEADER": header,
         "NETLIST": netlist,
@@ -108,6 +114,8 @@ def search_deck(header: str, netlist: str, vdd: float, low: float = 0.0, high: f
         "Q_LOW": f"{low:g}",
         "Q_HIGH": f"{high:g}",
         "Q_STEPS": str(steps),
+        "SHIFT": "0" if shifted_temp is None else "1",
+        "SHIFTED_TEMP": "0" if shifted_temp is None else f"{shifted_temp:g}",
     }
     text = template.read_text()
     unknown = sorted(set(FIELD.findall(text)) - set(values))
@@ -138,13 +146,25 @@ def check_brackets(values: dict[str, float], low: float, high: float) -> None:
         raise TrimError(f"a trip point lies outside +-{TRIP_SPAN * 1e3:g} mV of line difference")
 
 
+def shifted_temperature(temperature: float, shift: float, low: float = 0.0, high: float = 70.0) -> float:
+    """shift degrees away from temperature, towards the middle of the operating range."""
+    if not low <= temperature <= high:
+        raise TrimError(f"{temperature:g} C lies outside the operating range {low:g} to {high:g} C")
+    return temperature + shift if temperature + shift <= high else temperature - shift
+
+
 def figures(values: dict[str, float], low: float = 0.0, high: float = 1200.0) -> dict[str, float]:
     """Sign-off figures from the values that the search deck printed."""
     gains = Gains(values["charge_gain"], values["line_gain"])
     if gains.charge_v_per_e <= 0 or gains.line_v_per_v <= 0:
         raise TrimError(f"gains must be positive: {gains}")
     check_brackets(values, low, high)
-    return {
+    shifted = {}
+    if "threshold_shifted_e" in values:
+        if values["shifted_low"] <= low or values["shifted_high"] >= high:
+            raise TrimError(f"the shifted threshold lies outside the searched {low:g} to {high:g} e-")
+        shifted = {"threshold_shifted_e": values["threshold_shifted_e"]}
+    return shifted | {
         "charge_gain_uv_per_e": gains.charge_v_per_e * 1e6,
         "line_gain": gains.line_v_per_v,
         "trim_code": values["trim_code"],
@@ -157,11 +177,18 @@ def figures(values: dict[str, float], low: float = 0.0, high: float = 1200.0) ->
 
 PRINTED = ["line_gain", "charge_gain", "trim_code", "trip_untrimmed", "trip_trimmed", "threshold_e",
            "bracket_low", "bracket_high"]
+SHIFTED = ["threshold_shifted_e", "shifted_low", "shifted_high"]
 
 
 # --- Search -----------------------------------------------------------------
 
-def main() -> int:
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m loupe.trim",
+                                     description="Trim search of one mismatch sample, as a sign-off bench.")
+    parser.add_argument("--shift-temp", type=float, default=None,
+                        help="also find the threshold this many degrees away, towards mid-range")
+    arguments = parser.parse_args(argv)
+
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -172,9 +199,12 @@ def main() -> int:
         return 2
 
     try:
+        shifted = None
+        if arguments.shift_temp is not None:
+            shifted = shifted_temperature(float(os.environ["SIGNOFF_TEMP"]), arguments.shift_temp)
         deck = folder / "trim_search.sp"
-        deck.write_text(search_deck(header, netlist, vdd))
-        result = figures(printed_values(run_ngspice(deck), PRINTED))
+        deck.write_text(search_deck(header, netlist, vdd, shifted_temp=shifted))
+        result = figures(printed_values(run_ngspice(deck), PRINTED + (SHIFTED if shifted is not None else [])))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

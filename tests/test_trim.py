@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from loupe.trim import (PRINTED, Gains, TrimError, check_brackets, electrons, figures,
-                        printed_values, rail_code, run_ngspice, search_deck, worst_trip)
+from loupe.trim import (PRINTED, SHIFTED, Gains, TrimError, check_brackets, electrons, figures,
+                        printed_values, rail_code, run_ngspice, search_deck, shifted_temperature,
+                        worst_trip)
 
 CASES = Path(__file__).parent / "cases"
 STUB = CASES / "stub_channel.spice"
@@ -205,6 +206,43 @@ def test_threshold_at_either_bracket_end_fails(changes):
 def test_figures_reject_a_negative_gain():
     values = dict(brackets(), line_gain=-1.7, charge_gain=40e-6, trim_code=70, threshold_e=401.0)
     with pytest.raises(TrimError, match="positive"):
+        figures(values)
+
+
+# --- Other temperature --------------------------------------------------------
+
+@pytest.mark.parametrize("temperature, shifted", [(27, 47), (0, 20), (70, 50), (55, 35)])
+def test_shifted_temperature_towards_mid_range(temperature, shifted):
+    assert shifted_temperature(temperature, 20) == shifted
+
+
+def test_shifted_temperature_outside_the_range_fails():
+    with pytest.raises(TrimError):
+        shifted_temperature(125, 20)
+
+
+def test_stub_threshold_at_another_temperature(tmp_path):
+    deck = tmp_path / "trim_search.sp"
+    deck.write_text(search_deck(str(EMPTY), str(EMPTY), 1.8, channel=str(STUB), cells=str(EMPTY),
+                                shifted_temp=47))
+    assert "option temp = 47" in deck.read_text()
+    values = printed_values(run_ngspice(deck), PRINTED + SHIFTED)
+    # the stub has no temperature dependence, so both searches agree
+    assert values["threshold_shifted_e"] == pytest.approx(values["threshold_e"], abs=2.5)
+    assert figures(values)["threshold_shifted_e"] == values["threshold_shifted_e"]
+
+
+def test_search_deck_without_shift_skips_the_second_threshold():
+    text = search_deck("h", "n", 1.8, channel="c", sensor="s", cells="k")
+    assert "if 0 ne 0" in text
+
+
+@pytest.mark.parametrize("changes", [{"shifted_low": 0.0}, {"shifted_high": 1200.0}])
+def test_shifted_threshold_at_either_bracket_end_fails(changes):
+    values = dict(brackets(), line_gain=1.7, charge_gain=40e-6, trim_code=70, threshold_e=401.0,
+                  threshold_shifted_e=410.0, shifted_low=409.0, shifted_high=411.0)
+    values.update(changes)
+    with pytest.raises(TrimError, match="shifted"):
         figures(values)
 
 
