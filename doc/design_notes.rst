@@ -378,3 +378,15 @@ four times larger (200 nA from the bias block), which scales every current of
 the core, the range and steps in millivolts stay as they were, and the CSA load
 capacitor was lengthened from 3.4 to 4.6 um to centre the window with the
 core extracted (280, 290 and 207 ns at tt, ss_cold and ff_hot).
+
+34. Peaking time with fast devices and high passives
+====================================================
+
+The crossing of ff devices at 1.9 V and 70 C with high R and C gives a peaking
+time of 199.4 ns, 0.6 ns short of the window, and a gain of 32.5 uV/e-
+(``make crossings``, doc/crossings.rst). The CSA rise follows C_L / Cf, and
+C_L is gate oxide while Cf is MIM, so a high MIM shortens the rise where every
+other time constant of that crossing is short already. The case is listed
+among the open items. A MIM part in C_L, or a Cf of oxide, would make the
+ratio track, at the cost of the spread between ss_cold and ff_hot that the
+oxide C_L now takes up.

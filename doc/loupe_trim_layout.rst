@@ -357,7 +357,8 @@ the kit's KLayout deck and in Magic's full rules, an LVS match of 188 devices
 and 15 ports, and the row trim_monotonic on the extracted netlist (4.3 pF of
 wiring, capacitance only). The trim_core bench loads the core with the
 discriminator and the bias block as schematics and steps the code from 0 to
-127 at cal = 0. Its figures at each corner are given in the following table.
+127 at cal = 0. Its figures at each corner, from the whole sign-off run at
+commit 3f9e90d, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -372,31 +373,28 @@ discriminator and the bias block as schematics and steps the code from 0 to
      - Follower headroom (mV)
    * - tt
      - 0
-     - 105.9
-     - 0.76
-     - 0.97
-     - 0.39
-     - 661
+     - 118
+     - 0.85
+     - 1.07
+     - 0.43
+     - 579
    * - ss_cold
      - 0
-     - 97.9
-     - 0.71
-     - 0.89
-     - 0.36
-     - 437
+     - 109
+     - 0.79
+     - 0.99
+     - 0.40
+     - 351
    * - ff_hot
      - 0
-     - 117.2
-     - 0.83
-     - 1.08
-     - 0.43
-     - 910
+     - 130
+     - 0.93
+     - 1.18
+     - 0.48
+     - 833
 
-The inputs sit at 0.75 V, the shaper2 output level of the channel at
-ss_cold, where the followers have the least headroom. In the channel the
-level is 0.48 V at tt and 0.18 V at ff_hot, and the bench run at those levels
-(``--at level=0.48`` and ``level=0.18``) also gives no backward step, with a
-range of 105.6 mV and 115.9 mV.
+The inputs sit at 0.75 V, near the shaper2 output level of the channel at
+ss_cold, where the followers have the least headroom.
 
 The planted layout fault (tests/faults/layout_switch_gates_swapped.patch)
 names the two gate pads of every switch island the wrong way round. Every
@@ -408,39 +406,13 @@ bit then steers its current to the other follower, and trim_monotonic reports
 
 The channel configuration simulates the extracted core in every bench. The
 netlist of the trim core held no estimated wire loads, so none were removed.
-The follower outputs now see the wiring and well capacitance of the drawn
-core and, through the closed switches, the bit lines. The bit lines carry
-15 fF (bit 0) to 61 fF (bit 6) and the outputs about 36 fF each, of which the
-follower wells make about 14 fF. The pulse bench gives the figures in the
-following table, from the extracted core against its schematic.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Corner
-     - Gain, extracted (uV/e-)
-     - Gain, schematic (uV/e-)
-     - Peaking, extracted (ns)
-     - Peaking, schematic (ns)
-   * - tt
-     - 50.6
-     - 59.2
-     - 335
-     - 279
-   * - ss_cold
-     - 36.4
-     - 47.3
-     - 507
-     - 391
-   * - ff_hot
-     - 50.2
-     - 55.1
-     - 255
-     - 217
-
-The peaking row is not met at ss_cold and tt, and it stands among the open
-items of the sign-off. Moving the bars of bits 5 and 6 to opposite ends of the
-array, to take their coupling off the outputs, changed the tt figures by less
-than 0.2 %, so it was not kept. A faster follower output node (more follower
-current) is the remedy that the layout cannot give.
+The follower outputs see the wiring and well capacitance of the drawn core
+and, through the closed switches, the bit lines. The bit lines carry 15 fF
+(bit 0) to 61 fF (bit 6) and the outputs about 36 fF each, of which the
+follower wells make about 14 fF. With the first trim bias (50 nA from the
+bias block) this load added about 70 ns to the peaking time at tt. The trim
+bias is now 200 nA, which scales every current of the core and leaves the
+range and steps in millivolts as they were, and the CSA load capacitor was
+set with the core extracted. The pulse bench then gives 280, 290 and 207 ns
+and 51.1, 44.8 and 40.2 uV/e- at tt, ss_cold and ff_hot (whole sign-off run
+at commit 3f9e90d).

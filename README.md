@@ -10,60 +10,78 @@ threshold pair (vt1, vt2).
  sensor 100 fF, 1 nA          vt1 vt2 (global)          code[6:0]   cal   hiten
      |                            |   |                      |        |      |
  in -+--[CSA]--csa_out--[SHAPER1]====[Cc]==[SHAPER2]====[TRIM]====[DISC]--+--[AND]-- hit
-        Cf 3.9 fF        NMOS pair      MIM  PMOS pair   2 PMOS     OTA +   |
-        Krummenacher     2 PMOS diodes       2 PMOS      followers  current |
-        reset            (x -2.7)            diodes (x -2) + 7b DAC comp.   |
-                                                                            | comp
+        Cf 10 fF MIM     NMOS pair      MIM  PMOS pair   2 PMOS     OTA +   |
+        PMOS Krumm-      2 PMOS diodes  0.6p 2 PMOS      followers  current |
+        enacher reset    (x -2.8)            diodes (x -2) + 7b DAC comp.   |
+        rise = 1st pole  2nd pole            fast        drawn core         | comp
  clk, rst_n ----------------------------------------[CTRL: SAR, 8-sample majority]
  [BIAS: beta-multiplier reference with start-up] -> one current for every block
 ```
 
 The blocks are hand-written ngspice subcircuits in `netlist/`, the controller is SystemVerilog in
 `rtl/`, the benches are plain ngspice decks in `benches/`, and the measurement code is the Python
-package `loupe/`. The design is described in `doc/`: the review of the plan in
-`doc/design_review.rst`, the failures met on the way in `doc/design_notes.rst` and the
-drawn trim core, with its own sign-off, in `doc/loupe_trim_layout.rst`.
+package `loupe/`. The trim core (the DAC unit array with its two followers, common-centroid) is drawn
+by `layout/loupe_trim.py` with klayout.db, and every channel bench simulates its extracted netlist.
+The design is described in `doc/`: the review of the plan and of the first cut in
+`doc/design_review.rst`, the failures met on the way in `doc/design_notes.rst`, the drawn core in
+`doc/loupe_trim_layout.rst`, and the runs outside CI in `doc/crossings.rst` and
+`doc/recalibration.rst`.
 
 ## Results
 
-The table gives the figures of the last whole sign-off run (`signoff run signoff/loupe.toml`, run by
-`.ci/run` on a clean clone before the last commit), all from the schematic with junction areas and
-estimated wire loads, from before the trim core was drawn. The limits are the specification's.
+The table gives the figures of the whole sign-off run at commit 3f9e90d (`signoff run` on
+`signoff/loupe.toml` and `signoff/loupe_trim.toml`, run by `.ci/run` on a clean clone with an empty
+HOME, 32 minutes on 8 cores). They come from the schematic with junction areas and estimated wire
+loads, with the trim core extracted from its layout. The limits are the specification's.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| ENC, 250 ns, 100 fF and 1 nA sensor | at most 160 e- | 156.2 e- | ff_hot (128.4 at best) | met |
-| Peaking time, 2000 e- | 200 to 300 ns | 338.8 ns | ss_cold (201.2 at ff_hot) | not met |
-| Charge gain at the discriminator input | at least 30 uV/e- | 48.7 uV/e- | ss_cold (59.2 at tt) | met |
-| Nonlinearity up to 4000 e- | at most 3 % | 8.2 % | ff_hot (3.4 at best) | not met |
-| Dispersion after calibration, tt / ss_cold / ff_hot | at most 25 e- | 51.5 / 69.8 / 34.5 e- | 20 mismatch samples each | not met |
-| Whole channel with controller, failed steps | 0 | 0 | every corner | met |
-| Calibration time | at most 128 cycles | 121 cycles | every corner | met |
-| Hits for 600 e- / 150 e- above 400 e- | 1 / 0 | 1 / 0 | every corner | met |
-| Static power | at most 25 uW | 11.7 uW | tt | met (stretch 15 uW met) |
-| CSA phase margin | at least 60 deg | 67.3 deg | ff_hot | met |
-| Bias start-up | at most 10 us | 0.18 us | ss_cold | met |
-| Controller bench, failures and unknown outputs | 0 | 0 / 0 | Icarus | met |
-| Controller flow, slack and routing | see limits | not built | | open |
-| Model rows and agreement goals | see limits | not built | | open |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| ENC, 250 ns, 100 fF and 1 nA sensor | at most 160 e- (stretch 110) | 132.8 | 138.8 | 129.2 | met (stretch not met) |
+| Peaking time, 2000 e- | 200 to 300 ns | 279.7 | 290.4 | 207.4 | met |
+| Charge gain at the discriminator input | at least 30 uV/e- | 51.1 | 44.8 | 40.2 | met |
+| Nonlinearity up to 4000 e- | at most 3 % | 0.62 | 0.53 | 1.30 | met |
+| Dispersion after calibration, 20 seeds | at most 25 e- | 5.5 | 6.3 | 8.6 | met |
+| Offset before trim, 20 seeds (printed) | none | 101 | 116 | 127 | e- rms |
+| Whole channel with controller, failed steps | 0 | 0 | 0 | 0 | met |
+| Calibration time | at most 128 cycles | 121 | 121 | 121 | met |
+| Hits for 600 e- / 150 e- above 400 e- | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | met |
+| Static power | at most 25 uW (stretch 15) | 17.3 | | | met (stretch not met) |
+| CSA phase margin: normal, in reset, tracking | at least 60 deg | 85 / 79 / 108 | 87 / 73 / 92 | 74 / 82 / 97 | met |
+| Discriminator loop phase margin | at least 60 deg | 78 | 180 | 76 | met |
+| Bias start-up | at most 10 us | 0.06 | 0.21 | 0 | met |
+| Trim core: backward steps of 128 codes (extracted) | 0 | 0 | 0 | 0 | met, DRC and LVS clean |
+| Controller bench, failures and unknown outputs | 0 | 0 / 0 | | | met (Icarus) |
+| Controller flow, slack and routing | see limits | | | | not built |
+| Model rows and agreement goals | see limits | | | | not built |
 
-Rows that are not met are listed, with their figure and reason, in `signoff/pending`, which CI prints.
+Both sign-offs end `SIGNOFF OPEN`: every failure is on the pending list, and only the controller's
+OpenROAD flow rows and the model's agreement goals are open. These rows keep `signoff run --release`
+from passing. The four planted faults of the specification are three so far: the bias start-up
+pull-up with its gate on vdd (caught by the start-up row), the CSA feedback capacitor drawn at twice
+its side (the gain row, a figure of the model) and the trim core's switch gates swapped in the layout
+(the monotonicity row); the controller fault is not built yet. The channel must be recalibrated
+through rst_n after a temperature change of more than 20 C (`doc/recalibration.rst`).
+
+Rows that are not met and parts that are not built are listed, with their figure and reason, in
+`signoff/pending`, which CI prints.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project builds against the locked
-limits in `signoff/loupe.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that every failure is on the pending list.
+limits in `signoff/loupe.limits.toml` (the channel) and `signoff/loupe_trim.limits.toml` (the drawn
+trim core). Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that every failure is on the pending list.
 
 ## Set-up
 
-The tools are the ones on this machine: ngspice with d_cosim and Icarus, the SKY130 kit under
-`$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. The commands below do the set-up and run:
+The tools are the ones on this machine: ngspice with d_cosim and Icarus, KLayout with the klayout
+module of `$PYTHON_EXE`, Magic and netgen, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy,
+scipy and pytest. Two commands do the set-up and run:
 
 | Command | What it does |
 |---|---|
-| `make calibrate` | installs the Python packages, builds the controller image and runs the main job: the whole channel from power-up through calibration to the 600 e- and 150 e- pulses at the typical corner |
+| `make calibrate` | installs the Python packages, builds the controller image and the trim core's GDS, and runs the main job: the whole channel from power-up through calibration to the 600 e- and 150 e- pulses at the typical corner, printing its progress |
 | `make test` | installs the Python packages and runs the measurement tests (`python3 -m pytest -q tests`) |
-| `make layout` | writes the trim core's GDS with the klayout module of `$PYTHON_EXE`, which the sign-off and the channel benches need |
 
-`make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+`make signoff` runs both sign-offs, as CI does in `.ci/run`. `make crossings` and `make
+recalibration` run the longer records outside CI and write their results into `doc/`.
