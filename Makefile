@@ -97,7 +97,8 @@ recalibration: setup rtl layout
 	   echo "\`\`make recalibration\`\` at commit $$(git rev-parse --short HEAD). The lines"; \
 	   echo "below are as printed."; echo; echo "::"; echo; } > doc/recalibration.rst
 	@for corner in tt ss_cold ff_hot; do \
-	    signoff sim $(CROSSINGS) trim_recal --corner $$corner --samples 20 2>&1 | grep -E "^row" | sed 's/^/   /' >> doc/recalibration.rst \
+	    signoff sim $(CROSSINGS) trim_recal --corner $$corner --samples 20 2>&1 \
+	        | grep -E "^row dispersion(_shifted)?_$$corner," | sed 's/^/   /' >> doc/recalibration.rst \
 	        || echo "   trim_recal did not run at $$corner" >> doc/recalibration.rst; \
 	done
 	@echo "recalibration written to doc/recalibration.rst"

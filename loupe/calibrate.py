@@ -103,8 +103,9 @@ def calibration_figures(time, clock, reset_n, done, hit, level, pulse_600, pulse
         stray += 1
 
     errors = int(cycles > max_cycles) + int(hits_600 != 1) + int(hits_150 != 0) + stray
-    nulling, latched = codes if codes is not None else (-1, -1)
+    nulling, latched = -1, -1
     if codes is not None:
+        nulling, latched = codes
         errors += int(abs(latched - nulling) > 1)
     return Calibration(release, done_time, cycles, hits_600, hits_150, stray, errors, nulling, latched)
 

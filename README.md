@@ -31,8 +31,9 @@ The design is described in `doc/`: the review of the plan and of the first cut i
 
 The table gives the figures of the whole sign-off run at commit 3f9e90d (`signoff run` on
 `signoff/loupe.toml` and `signoff/loupe_trim.toml`, run by `.ci/run` on a clean clone with an empty
-HOME, 32 minutes on 8 cores). They come from the schematic with junction areas and estimated wire
-loads, with the trim core extracted from its layout. The limits are the specification's.
+HOME, in 32 minutes on 8 cores against an aim of 30, most of it the 60 trim searches). They come from
+the schematic with junction areas and estimated wire loads, with the trim core extracted from its
+layout. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -60,7 +61,11 @@ from passing. The four planted faults of the specification are three so far: the
 pull-up with its gate on vdd (caught by the start-up row), the CSA feedback capacitor drawn at twice
 its side (the gain row, a figure of the model) and the trim core's switch gates swapped in the layout
 (the monotonicity row); the controller fault is not built yet. The channel must be recalibrated
-through rst_n after a temperature change of more than 20 C (`doc/recalibration.rst`).
+through rst_n after a temperature change of more than 20 C (`doc/recalibration.rst`). Of the
+crossings of the ranges that `make crossings` ran outside CI (`doc/crossings.rst`), one misses a row:
+the peaking time is 199.4 ns with fast devices at 1.9 V and 70 C and high R and C, where the oxide
+load of the CSA against its MIM feedback capacitor shortens the rise. It is listed among the open
+items.
 
 Rows that are not met and parts that are not built are listed, with their figure and reason, in
 `signoff/pending`, which CI prints.
