@@ -61,7 +61,8 @@ from passing. The four planted faults of the specification are three so far: the
 pull-up with its gate on vdd (caught by the start-up row), the CSA feedback capacitor drawn at twice
 its side (the gain row, a figure of the model) and the trim core's switch gates swapped in the layout
 (the monotonicity row); the controller fault is not built yet. The channel must be recalibrated
-through rst_n after a temperature change of more than 20 C (`doc/recalibration.rst`). Of the
+through rst_n after a temperature change of more than 20 C. After a 20 C change the dispersion is
+7.0, 8.9 and 8.2 e- rms at tt, ss_cold and ff_hot (`doc/recalibration.rst`). Of the
 crossings of the ranges that `make crossings` ran outside CI (`doc/crossings.rst`), one misses a row:
 the peaking time is 199.4 ns with fast devices at 1.9 V and 70 C and high R and C, where the oxide
 load of the CSA against its MIM feedback capacitor shortens the rise. It is listed among the open
