@@ -94,8 +94,9 @@ recalibration: setup rtl layout
 	   echo "===================================="; echo; \
 	   echo "Twenty mismatch seeds were calibrated at each corner and their threshold was"; \
 	   echo "found again 20 C towards mid-range, with the trim core extracted, by"; \
-	   echo "\`\`make recalibration\`\` at commit $$(git rev-parse --short HEAD). The lines"; \
-	   echo "below are as printed."; echo; echo "::"; echo; } > doc/recalibration.rst
+	   echo "\`\`make recalibration\`\` at commit $$(git rev-parse --short HEAD). The temperatures"; \
+	   echo "were 27 to 47 C at tt, 0 to 20 C at ss_cold and 70 to 50 C at ff_hot. Each"; \
+	   echo "corner's own row is given as printed."; echo; echo "::"; echo; } > doc/recalibration.rst
 	@for corner in tt ss_cold ff_hot; do \
 	    signoff sim $(CROSSINGS) trim_recal --corner $$corner --samples 20 2>&1 \
 	        | grep -E "^row dispersion(_shifted)?_$$corner," | sed 's/^/   /' >> doc/recalibration.rst \
