@@ -10,7 +10,7 @@ BUILD      := build/rtl
 
 COSIM_SOURCES := benches/calibrate_cosim.sv benches/reference_search.sv rtl/loupe_ctrl.sv
 
-.PHONY: setup rtl layout layout-image test calibrate signoff crossings recalibration clean
+.PHONY: setup rtl layout layout-image ctrl-flow test calibrate signoff crossings recalibration clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -34,6 +34,11 @@ build/gds/loupe_trim.gds: layout/loupe_trim.py
 
 layout-image: build/gds/loupe_trim.gds
 	$(PYTHON_EXE) layout/loupe_trim_image.py $< doc/loupe_trim_layout.png
+
+# ---------------------------------------------------------------- controller layout
+# The stock OpenROAD flow on the controller alone, as the ctrl_flow bench runs it
+ctrl-flow:
+	$(PYTHON) -m loupe.ctrl_flow --work build/ctrl_flow
 
 # ---------------------------------------------------------------- tests
 test: setup

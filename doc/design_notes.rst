@@ -390,3 +390,35 @@ other time constant of that crossing is short already. The case is listed
 among the open items. A MIM part in C_L, or a Cf of oxide, would make the
 ratio track, at the cost of the spread between ss_cold and ff_hot that the
 oxide C_L now takes up.
+
+35. Controller layout
+=====================
+
+The controller is placed and routed by the stock OpenROAD flow for sky130hd
+with the settings in flow/loupe_ctrl, either by ``make ctrl-flow`` or by the
+ctrl_flow bench of the sign-off. Synthesis reads the SystemVerilog through the
+read_slang command built into yosys. The die is fixed at 80 um by 80 um with a
+60 um by 60 um core. Every OpenROAD step times the slow (ss, 1.60 V, 100 C) and
+the fast (ff, 1.95 V, -40 C) Liberty corners together at 2 MHz, with the 5 %
+derate in the SDC, and repairs hold to a margin of 0.2 ns. The routed database
+is then timed again in OpenSTA with the flow's extracted parasitics, and each
+corner is reported on its own.
+
+The figures printed by the ctrl_flow bench are given in the following table.
+
+==========================  ==========  ==========
+Figure                      Slow        Fast
+==========================  ==========  ==========
+Worst setup slack           396.980 ns  398.732 ns
+Worst hold slack            0.846 ns    0.197 ns
+==========================  ==========  ==========
+
+Detailed routing ends with no violation. The layout holds 191 cells, of which
+33 are flip-flops and 12 are hold delay gates, besides 46 taps and 281 fill
+cells, and the cells cover 2053 um2. The flow takes about 1.5 minutes on two
+threads.
+
+The setup slack is set by the port budgets of 20 % of the period on hit,
+rst_n and the outputs, and the logic itself needs a few nanoseconds. The worst
+hold path is a register's own feedback (votes[2]) at the fast corner, which
+keeps 0.197 ns of the 0.2 ns that the flow repaired to.
