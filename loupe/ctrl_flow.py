@@ -199,11 +199,15 @@ def flow_folders(work: Path) -> dict[str, Path]:
             for kind in ("logs", "objects", "reports", "results")}
 
 
-def stock_flow(work: Path, *targets: str) -> list[str]:
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not Path(flow_home, "Makefile").is_file():
+def flow_home() -> Path:
+    home = os.environ.get("FLOW_HOME")
+    if not home or not Path(home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the stock flow")
-    return ["make", "-C", flow_home,
+    return Path(home).resolve()
+
+
+def stock_flow(work: Path, *targets: str) -> list[str]:
+    return ["make", "-C", str(flow_home()),
             f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
             f"LOUPE_ROOT={ROOT}",
             f"WORK_HOME={work}",
@@ -232,8 +236,7 @@ def read_file(path: Path) -> str:
 
 def run_flow(work: Path) -> tuple[Timing, int, list[str]]:
     work = work.resolve()
-    flow_home = Path(os.environ.get("FLOW_HOME", "/")).resolve()
-    if work == flow_home or flow_home in work.parents:
+    if work == flow_home() or flow_home() in work.parents:
         raise FlowError("the flow must run outside FLOW_HOME")
 
     # Start clean, so that make remakes every step

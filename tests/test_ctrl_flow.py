@@ -154,6 +154,13 @@ def test_failed_step_fails(tmp_path):
 
 
 def test_flow_refuses_its_own_home(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("all:\n")
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(FlowError):
+        ctrl_flow.run_flow(tmp_path / "work")
+
+
+def test_flow_without_its_home_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(FlowError, match="FLOW_HOME"):
         ctrl_flow.run_flow(tmp_path / "work")
