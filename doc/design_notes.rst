@@ -415,10 +415,11 @@ Worst hold slack            0.846 ns    0.197 ns
 
 Detailed routing ends with no violation. The layout holds 191 cells, of which
 33 are flip-flops and 12 are hold delay gates, besides 46 taps and 281 fill
-cells, and the cells cover 2053 um2. The flow takes about 1.5 minutes on two
-threads.
+cells, and the flow reports a design area of 2053 um2. The flow takes about
+1.5 minutes on two threads.
 
 The setup slack is set by the port budgets of 20 % of the period on hit,
-rst_n and the outputs, and the logic itself needs a few nanoseconds. The worst
-hold path is a register's own feedback (votes[2]) at the fast corner, which
-keeps 0.197 ns of the 0.2 ns that the flow repaired to.
+rst_n and the outputs. The longest path between registers arrives after
+4.5 ns at the slow corner. The worst hold path is a register's own feedback
+(votes[2]) at the fast corner, which keeps 0.197 ns of the 0.2 ns that the
+flow repaired to.
