@@ -109,5 +109,17 @@ recalibration: setup rtl layout
 	done
 	@echo "recalibration written to doc/recalibration.rst"
 
+# ---------------------------------------------------------------- model records
+# The model bench over 20 seeds at each corner, then the s-curves and the
+# 10,000-channel array from its channel records, outside CI. A seed whose run
+# failed is named in doc/model_records.rst.
+MODEL_RUNS := build/records/model
+
+model-records: setup rtl layout
+	-signoff sim signoff/loupe.toml model --corner tt,ss_cold,ff_hot --samples 20 --out $(MODEL_RUNS)
+	$(PYTHON) -m loupe.model_records $(MODEL_RUNS)/spec/model --commit $$(git rev-parse --short HEAD) \
+	    --output doc/model_records.rst --points build/records/scurves.csv
+	@echo "model records written to doc/model_records.rst"
+
 clean:
 	rm -rf build
