@@ -423,3 +423,45 @@ rst_n and the outputs. The longest path between registers arrives after
 4.5 ns at the slow corner. The worst hold path is a register's own feedback
 (votes[2]) at the fast corner, which keeps 0.197 ns of the 0.2 ns that the
 flow repaired to.
+
+36. Trip point of the model inside the hysteresis
+=================================================
+
+The first model took the discriminator's trip point at mid-code from the same
+bisection on operating points that the trim search uses. On 20 seeds at tt
+its code was one above the search's in four seeds, each time with the margin
+at the last bit within a few electrons. Within the hysteresis band the
+operating point can settle on the firing branch, where the hysteresis current
+flows, so the bisection finds a trip up to 0.2 mV below the rising one that a
+pulse and the search at cal = 1 meet. The model bench now approaches the trip
+from below on a slow ramp after the bisection and takes the rising trip. The
+codes then differ in 2, 1 and 1 of 20 seeds at tt, ss_cold and ff_hot, in
+both directions.
+
+37. Array drawn with independent bit currents
+=============================================
+
+The first 10,000-channel array drew each bit current of the DAC on its own
+from its spread over the seeds, and gave 21 to 26 e- rms of dispersion where
+the seeds give 5 to 9. The bits of one channel share its ratio of unit to
+fixed current, which varies over the seeds, so drawn apart each bit carried
+that ratio's spread as mismatch and the code steps became uneven. The array
+now draws the ratio once for a channel and each bit's deviation from its
+binary weight on its own, and the same for the mean and the difference of the
+two follower slopes.
+
+38. Peaking time over the seeds
+===============================
+
+The model bench measures each seed's pulse through the whole channel. Over 20
+seeds the peaking time spans 244 to 359 ns at tt, 263 to 385 ns at ss_cold
+and 187 to 220 ns at ff_hot, about the nominal 280, 290 and 207 ns of the
+pulse bench. Operating points of the 20 seeds at tt show every branch current
+moving together: the CSA input device carries 3.59 uA on average with 14.9 %
+rms over the seeds, in the two shortest and two longest seeds the shaper
+tails follow by the same ratio, and the peaking time goes as that current to the power -0.71 (correlation -0.97). The
+channel's own bias reference therefore carries the spread, and the
+weak-inversion time constants follow it. The peaking row holds the
+nominal channel at each corner. A reference shared by a column of channels,
+or a reference of larger devices, would remove the spread, and is a change of
+the plan that is not made here. It is listed among the open items.

@@ -312,3 +312,53 @@ table.
      - low
      - A full unit on one follower, which is half a step, while cal = 1.
      - trim_core bench (half step)
+
+6. Planted faults
+=================
+
+Each planted fault is a patch that the sign-off applies to a copy of the
+project, and each is a slip that a designer could make. The following table
+gives what each one changes and the row that must miss under it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip
+     - Row that misses
+   * - bias_startup_pullup_off
+     - The start-up pull-up of the bias reference has its gate on vdd, so
+       the reference can rest at zero current.
+     - bias_startup
+   * - csa_feedback_cap_side_doubled
+     - The CSA feedback capacitor is drawn at twice its side, about four
+       times its value.
+     - gain
+   * - layout_switch_gates_swapped
+     - The two gate pads of every split switch island of the drawn core are
+       named the wrong way round, so the trim runs backwards.
+     - trim_monotonic (drawn core)
+   * - ctrl_tie_keeps_bit
+     - The controller keeps a trial bit on four hits out of eight, so a 4-4
+       tie keeps the bit.
+     - ctrl_failures
+
+The feedback capacitor fault moves the model's figures. The model bench was
+run on a copy with the patch applied, at seeds 1 and 2 of each corner
+(``signoff sim signoff/loupe.toml model --samples 2``, schematic with the trim
+core extracted, commit f814fa5), and its figures are set beside those of the
+same seeds without the fault in the following table.
+
+=========  ==================  ==================  ==================  ====================
+corner     gain (uV/e-)        trim step (e-)      ENC (e-)            noise-hit rate (kHz)
+=========  ==================  ==================  ==================  ====================
+tt         51.3 to 15.4        17.3 to 57.8        137 to 192          24 to 252
+ss_cold    44.8 to 13.9        18.3 to 59.0        148 to 208          49 to 403
+ff_hot     40.1 to 14.8        24.6 to 66.7        128 to 172          18 to 198
+=========  ==================  ==================  ==================  ====================
+
+The gain falls to 0.30 to 0.37 of its value, so the step of the trim in
+electrons grows by the inverse, the quantisation share of the dispersion
+grows from about 5 to about 17 e- rms, and the noise-hit rate at 400 e- rises
+tenfold. The pulse bench's gain row fails at every corner.
