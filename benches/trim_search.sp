@@ -8,10 +8,14 @@ LOUPE trim search: gains, successive approximation and thresholds of one sample
 * The search keeps a bit when the channel fires at cal = 1, as the controller
 * does with its majority vote. Trip points are found by bisection on
 * operating points, because a DC sweep through the discriminator needs gmin
-* stepping at every point. Inside the control section a vector belongs to the
-* plot that was current when it was made, so values are copied into shell
-* variables before each new analysis, and a shell variable loses a leading
-* minus sign, so such values are carried raised by a constant.
+* stepping at every point.
+* Every step sets its sources with alter and the circuit is never reset,
+* because a reset reloads the kit's models. The parameters below give the
+* starting state only. The elements must stay as they are and in this order,
+* because a seed draws the same mismatch only for the same instance list.
+* Inside the control section a vector belongs to the plot that was current
+* when it was made, so every value that outlives an analysis is kept in the
+* const plot, which all plots can read.
 
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -61,153 +65,153 @@ vstep  step  0     pwl 0 0 1u 0 1.001u {q*@VOLTS_PER_E@}
 .control
 set num_threads=1
 
+* ---------------------------------------------------------------- set-up
+* noopiter sends every operating point straight to gmin stepping from zero, as
+* after a reset, and skips the plain Newton attempt, which fails at almost
+* every point of this circuit.
+option klu noopiter
+save comp xch.dp xch.dn
+
+* The charge step arrives 20 ns after the start instead of 1 us. The channel
+* rests at its operating point until then, and the quiet microsecond took
+* 40 % of each transient.
+setplot const
+let rest_zero       = 0
+let line_gain       = 0
+let charge_gain     = 0
+let threshold_volts = 0
+let code            = 0
+let applied         = 0
+let low             = 0
+let high            = 0
+let middle          = 0
+let pass            = 0
+let pulse           = vector(6) * 0
+let pulse[2]        = 20n
+let pulse[4]        = 21n
+
 * ---------------------------------------------------------------- gains
 * Nominal gains at code 64 with hits enabled: from vt1 - vt2 at the
 * discriminator input, and the charge gain from a 2000 e- pulse.
-alterparam calon = 0
-reset
+alter vcal dc = 0
 op
 let rest_zero = v(xch.dp) - v(xch.dn)
 print rest_zero
-let rest_raised = rest_zero + 10
-set rest_text = "$&rest_raised"
-alterparam vtdif = @VT_STEP@
-reset
+let const.rest_zero = rest_zero
+
+alter vvt2 dc = @LINE@ - @VT_STEP@
 op
 let rest_step = v(xch.dp) - v(xch.dn)
 print rest_step
-let line_gain = ($rest_text - 10 - rest_step) / @VT_STEP@
-let line_raised = line_gain + 10
-set line_text = "$&line_raised"
-alterparam vtdif = 0
-alterparam hit = 1
-alterparam q = 2000
-reset
-tran 2n 2.5u
+let const.line_gain = (const.rest_zero - rest_step) / @VT_STEP@
+
+alter vvt2 dc = @LINE@
+alter vhit dc = @VDD@
+let const.pulse[5] = 2000 * @VOLTS_PER_E@
+alter vstep pwl = const.pulse
+tran 2n 1.52u
 let vdisc = v(xch.dp) - v(xch.dn)
-meas tran pulse_base find vdisc at = 0.99u
-meas tran pulse_peak max vdisc from = 1u to = 2.5u
-let charge_gain = (pulse_peak - pulse_base) / 2000
-let line_gain = $line_text - 10
+meas tran pulse_base find vdisc at = 10n
+meas tran pulse_peak max vdisc from = 20n to = 1.52u
+let const.charge_gain = (pulse_peak - pulse_base) / 2000
+let const.threshold_volts = @TARGET@ * const.charge_gain / const.line_gain
+let line_gain = const.line_gain
+let charge_gain = const.charge_gain
 print line_gain charge_gain
-let threshold_volts = @TARGET@ * charge_gain / line_gain
-let threshold_raised = threshold_volts + 10
-set threshold_text = "$&threshold_raised"
 
 * ---------------------------------------------------------------- search
-alterparam q = 0
-alterparam hit = 0
-alterparam calon = 1
-set code = 0
-set bit = 64
-while $bit ge 1
-  let trial = $code + $bit
-  set trial_text = "$&trial"
-  alterparam code = $trial_text
-  reset
+* The sources start at code 64, the first trial. A bit that fires is kept and
+* one that does not is cleared, so the sources end at the trimmed code.
+let const.pulse[5] = 0
+alter vstep pwl = const.pulse
+alter vhit dc = 0
+alter vcal dc = @VDD@
+foreach index 6 5 4 3 2 1 0
+  alter vc$index dc = @VDD@
   op
   if v(comp) gt @HALF@
-    set code = $trial_text
+    let const.code = const.code + 2^$index
+  else
+    alter vc$index dc = 0
   end
-  let next = floor($bit / 2)
-  set bit = "$&next"
 end
-let trim_code = $code
+let trim_code = const.code
 print trim_code
 
 * ---------------------------------------------------------------- trip points
 * Line difference at which the channel stops firing, at code 64 and at the
 * trimmed code, cal = 0.
-alterparam calon = 0
+alter vcal dc = 0
 foreach trimmed 0 1
   if $trimmed eq 0
-    alterparam code = 64
+    let const.applied = 64
   else
-    alterparam code = $code
+    let const.applied = const.code
   end
-  set low = 0
-  set high = @SPAN2@
-  set step = 0
-  while $step lt @TRIP_STEPS@
-    let middle = ($low + $high) / 2
-    let shifted = middle - @SPAN@
-    set middle_text = "$&middle"
-    alterparam vtdif = $&shifted
-    reset
+  foreach index 0 1 2 3 4 5 6
+    alter vc$index dc = @VDD@ * (floor(const.applied / 2^$index) - 2 * floor(const.applied / 2^($index + 1)))
+  end
+
+  let const.low = 0
+  let const.high = @SPAN2@
+  repeat @TRIP_STEPS@
+    let const.middle = (const.low + const.high) / 2
+    alter vvt2 dc = @LINE@ - (const.middle - @SPAN@)
     op
     if v(comp) gt @HALF@
-      set low = $middle_text
+      let const.low = const.middle
     else
-      set high = $middle_text
+      let const.high = const.middle
     end
-    let next = $step + 1
-    set step = "$&next"
   end
+
   if $trimmed eq 0
-    let trip_untrimmed = ($low + $high) / 2 - @SPAN@
+    let trip_untrimmed = (const.low + const.high) / 2 - @SPAN@
     print trip_untrimmed
   else
-    let trip_trimmed = ($low + $high) / 2 - @SPAN@
+    let trip_trimmed = (const.low + const.high) / 2 - @SPAN@
     print trip_trimmed
   end
 end
 
-* ---------------------------------------------------------------- threshold
-* Smallest charge that fires the channel with the lines at the target
-let threshold_volts = $threshold_text - 10
-alterparam vtdif = $&threshold_volts
-alterparam hit = 1
-set low = @Q_LOW@
-set high = @Q_HIGH@
-set step = 0
-while $step lt @Q_STEPS@
-  let middle = ($low + $high) / 2
-  set middle_text = "$&middle"
-  alterparam q = $middle_text
-  reset
-  tran 2n 2.5u
-  meas tran fired max v(comp) from = 1u to = 2.5u
-  if fired gt @HALF@
-    set high = $middle_text
-  else
-    set low = $middle_text
-  end
-  let next = $step + 1
-  set step = "$&next"
-end
-let threshold_e = ($low + $high) / 2
-let bracket_low = $low
-let bracket_high = $high
-print threshold_e bracket_low bracket_high
-
-* ---------------------------------------------------------------- other temperature
-* For the recalibration run the code and the lines are kept and the threshold
-* is found again at another temperature, set after every reset because reset
-* restores the deck's own.
-if @SHIFT@ ne 0
-  set low = @Q_LOW@
-  set high = @Q_HIGH@
-  set step = 0
-  while $step lt @Q_STEPS@
-    let middle = ($low + $high) / 2
-    set middle_text = "$&middle"
-    alterparam q = $middle_text
-    reset
-    option temp = @SHIFTED_TEMP@
-    tran 2n 2.5u
-    meas tran fired max v(comp) from = 1u to = 2.5u
+* ---------------------------------------------------------------- thresholds
+* Smallest charge that fires the channel with the lines at the target, at the
+* corner's temperature and, for the recalibration run, again at a second one
+* with the code and the lines kept. option temp takes effect without a reset
+* and is set back at the end.
+alter vvt2 dc = @LINE@ - const.threshold_volts
+alter vhit dc = @VDD@
+set corner_temp = $temp
+foreach temperature $corner_temp @SHIFTED_TEMP@
+  option temp = $temperature
+  let const.low = @Q_LOW@
+  let const.high = @Q_HIGH@
+  repeat @Q_STEPS@
+    let const.middle = (const.low + const.high) / 2
+    let const.pulse[5] = const.middle * @VOLTS_PER_E@
+    alter vstep pwl = const.pulse
+    tran 2n 1.52u
+    meas tran fired max v(comp) from = 20n to = 1.52u
     if fired gt @HALF@
-      set high = $middle_text
+      let const.high = const.middle
     else
-      set low = $middle_text
+      let const.low = const.middle
     end
-    let next = $step + 1
-    set step = "$&next"
   end
-  let threshold_shifted_e = ($low + $high) / 2
-  let shifted_low = $low
-  let shifted_high = $high
-  print threshold_shifted_e shifted_low shifted_high
+
+  if const.pass eq 0
+    let threshold_e = (const.low + const.high) / 2
+    let bracket_low = const.low
+    let bracket_high = const.high
+    print threshold_e bracket_low bracket_high
+  else
+    let threshold_shifted_e = (const.low + const.high) / 2
+    let shifted_low = const.low
+    let shifted_high = const.high
+    print threshold_shifted_e shifted_low shifted_high
+  end
+  let const.pass = const.pass + 1
 end
+option temp = $corner_temp
 .endc
 .end

@@ -114,8 +114,7 @@ def search_deck(header: str, netlist: str, vdd: float, low: float = 0.0, high: f
         "Q_LOW": f"{low:g}",
         "Q_HIGH": f"{high:g}",
         "Q_STEPS": str(steps),
-        "SHIFT": "0" if shifted_temp is None else "1",
-        "SHIFTED_TEMP": "0" if shifted_temp is None else f"{shifted_temp:g}",
+        "SHIFTED_TEMP": "" if shifted_temp is None else f"{shifted_temp:g}",
     }
     text = template.read_text()
     unknown = sorted(set(FIELD.findall(text)) - set(values))

@@ -14,10 +14,12 @@ from loupe.trim import (PRINTED, SHIFTED, Gains, TrimError, check_brackets, elec
 
 CASES = Path(__file__).parent / "cases"
 STUB = CASES / "stub_channel.spice"
+HEADER = CASES / "stub_header.spice"
 EMPTY = CASES / "empty.spice"
 
 # stub_channel.spice: offset 10.3 mV, step 1 mV a code about code 63.5, half a
-# step while cal = 1, line gain 1.7, charge gain 30 x e / (100 + 1.7) fF
+# step while cal = 1, line gain 1.7, charge gain 30 x e / (100 + 1.7) fF, no
+# temperature dependence unless tempco is set
 OFFSET = 10.3e-3
 STEP = 1e-3
 HALF = 0.5e-3
@@ -25,14 +27,15 @@ LINE_GAIN = 1.7
 CHARGE_GAIN = 30 * 1.602177e-19 / 101.7e-15
 
 
-def stub_search(tmp_path, stub_text=None):
+def stub_search(tmp_path, stub_text=None, shifted_temp=None):
     stub = STUB
     if stub_text is not None:
         stub = tmp_path / "stub_channel.spice"
         stub.write_text(stub_text)
     deck = tmp_path / "trim_search.sp"
-    deck.write_text(search_deck(str(EMPTY), str(EMPTY), 1.8, channel=str(stub), cells=str(EMPTY)))
-    return printed_values(run_ngspice(deck), PRINTED)
+    deck.write_text(search_deck(str(HEADER), str(EMPTY), 1.8, channel=str(stub), cells=str(EMPTY),
+                                shifted_temp=shifted_temp))
+    return printed_values(run_ngspice(deck), PRINTED + (SHIFTED if shifted_temp is not None else []))
 
 
 # --- Search against the stub --------------------------------------------------
@@ -91,10 +94,29 @@ def test_search_deck_fills_every_field():
 
 def test_search_deck_keeps_a_bit_that_fires():
     deck = search_deck("h", "n", 1.8)
-    keep = re.search(r"if v\(comp\) gt 0\.9\n\s+set code = \$trial_text", deck)
-    assert keep, "the search must keep a bit when the channel fires"
-    assert "set bit = 64" in deck
-    assert "let next = floor($bit / 2)" in deck
+    keep = re.search(r"alter vc\$index dc = 1\.8\n\s+op\n\s+if v\(comp\) gt 0\.9\n"
+                     r"\s+let const\.code = const\.code \+ 2\^\$index\n\s+else\n\s+alter vc\$index dc = 0\n", deck)
+    assert keep, "the search must keep a bit when the channel fires and clear it otherwise"
+    assert "foreach index 6 5 4 3 2 1 0" in deck
+
+
+def control_section(deck):
+    return deck[deck.index(".control"):deck.index(".endc")]
+
+
+def test_search_deck_never_resets():
+    control = control_section(search_deck("h", "n", 1.8, shifted_temp=47))
+    assert not re.search(r"^\s*(reset|alterparam)\b", control, re.M)
+
+
+def test_search_deck_keeps_the_instance_list():
+    # a seed draws the same mismatch only for the same elements in the same order
+    deck = search_deck("h", "n", 1.8)
+    elements = [line.split()[0] for line in deck[:deck.index(".control")].splitlines()
+                if re.match(r"[a-z]", line)]
+    assert elements == ["vdd", "vhv", "vvt1", "rvt1", "cvt1", "vvt2", "rvt2", "cvt2", "vcal", "rcal",
+                        "vhit", "rhit", *[f"vc{bit}" for bit in range(7)], *[f"rc{bit}" for bit in range(7)],
+                        "xch", "xsen", "xinj", "vstep"]
 
 
 def test_search_deck_unknown_field_fails(tmp_path):
@@ -136,7 +158,7 @@ def test_truncated_ngspice_output_fails(tmp_path):
     text = STUB.read_text()
     stub.write_text(text[: text.index("bnet")])
     deck = tmp_path / "trim_search.sp"
-    deck.write_text(search_deck(str(EMPTY), str(EMPTY), 1.8, channel=str(stub), cells=str(EMPTY)))
+    deck.write_text(search_deck(str(HEADER), str(EMPTY), 1.8, channel=str(stub), cells=str(EMPTY)))
     with pytest.raises(TrimError):
         printed_values(run_ngspice(deck), PRINTED)
 
@@ -222,19 +244,22 @@ def test_shifted_temperature_outside_the_range_fails():
 
 
 def test_stub_threshold_at_another_temperature(tmp_path):
-    deck = tmp_path / "trim_search.sp"
-    deck.write_text(search_deck(str(EMPTY), str(EMPTY), 1.8, channel=str(STUB), cells=str(EMPTY),
-                                shifted_temp=47))
-    assert "option temp = 47" in deck.read_text()
-    values = printed_values(run_ngspice(deck), PRINTED + SHIFTED)
-    # the stub has no temperature dependence, so both searches agree
-    assert values["threshold_shifted_e"] == pytest.approx(values["threshold_e"], abs=2.5)
+    # 50 uV/K over 20 K raises the net by 1 mV, which a smaller charge makes up
+    text = STUB.read_text().replace(".param tempco       = 0", ".param tempco       = 50u")
+    values = stub_search(tmp_path, text, shifted_temp=47)
+    assert values["threshold_e"] == pytest.approx(400 - (OFFSET - 10.5 * STEP) / CHARGE_GAIN, abs=2.5)
+    assert values["threshold_shifted_e"] == pytest.approx(values["threshold_e"] - 1e-3 / CHARGE_GAIN, abs=2.5)
     assert figures(values)["threshold_shifted_e"] == values["threshold_shifted_e"]
 
 
-def test_search_deck_without_shift_skips_the_second_threshold():
+def test_search_deck_with_shift_adds_the_second_temperature():
+    text = search_deck("h", "n", 1.8, shifted_temp=47)
+    assert "foreach temperature $corner_temp 47\n" in text
+
+
+def test_search_deck_without_shift_keeps_the_corner_temperature():
     text = search_deck("h", "n", 1.8, channel="c", sensor="s", cells="k")
-    assert "if 0 ne 0" in text
+    assert "foreach temperature $corner_temp \n" in text
 
 
 @pytest.mark.parametrize("changes", [{"shifted_low": 0.0}, {"shifted_high": 1200.0}])
