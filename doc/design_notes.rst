@@ -423,3 +423,43 @@ rst_n and the outputs. The longest path between registers arrives after
 4.5 ns at the slow corner. The worst hold path is a register's own feedback
 (votes[2]) at the fast corner, which keeps 0.197 ns of the 0.2 ns that the
 flow repaired to.
+
+36. Resets in the trim search
+=============================
+
+Each step of the trim search changed a parameter with alterparam and then
+reset the circuit, so every one of the 51 analyses of a sample began by
+parsing the deck and the kit's models again. A reset took about 0.45 s,
+against about 1 s for an operating point, which always needs gmin stepping,
+and 5.5 s for a transient. The deck now sets the code bits, cal, hit and the
+line difference with alter on their sources and the charge with alter on the
+PWL of vstep, and the circuit is never reset. The threshold at the shifted
+temperature of the recalibration bench is found in the same loop as the main
+one, because option temp takes effect without a reset. Values that outlive an
+analysis are kept in the const plot in place of shell variables.
+
+The operating points go straight to gmin stepping from zero (noopiter), as
+they did after a reset, and the solver is KLU. The charge step arrives 20 ns
+after the start in place of 1 us, because the channel rests at its operating
+point until the step. The CPU time of one sample, with the old and the new
+deck run side by side on the same seed, is given in the following table.
+
+=========  =========  =========
+Corner     Old deck   New deck
+=========  =========  =========
+tt         126 s      57 s
+ss_cold    133 s      82 s
+ff_hot     130 s      73 s
+=========  =========  =========
+
+The shell variables held six digits, so the old deck read the line gain to
+about 0.2 % and set the threshold lines in steps of 0.1 mV. With that rounding
+reproduced, the new deck gives the old trim codes and thresholds exactly.
+Without it, the threshold moves by one bisection step (2.34 e-) in some
+samples, in the direction that the rounding predicts.
+
+Inside the hysteresis of the discriminator (about 0.1 mV while cal = 0), an
+operating point solved from zero fires at some line differences and not at
+others, in no monotonic order, in the old deck as in the new. The trip points
+of the two decks therefore differ by up to the width of that window, which is
+2 to 4 e- in the offsets. The codes and thresholds do not depend on it.
