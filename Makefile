@@ -116,8 +116,9 @@ recalibration: setup rtl layout
 MODEL_RUNS := build/records/model
 
 model-records: setup rtl layout
-	-signoff sim signoff/loupe.toml model --corner tt,ss_cold,ff_hot --samples 20 --out $(MODEL_RUNS)
-	$(PYTHON) -m loupe.model_records $(MODEL_RUNS)/spec/model --commit $$(git rev-parse --short HEAD) \
+	@commit=$$(git rev-parse --short HEAD); \
+	signoff sim signoff/loupe.toml model --corner tt,ss_cold,ff_hot --samples 20 --out $(MODEL_RUNS); \
+	$(PYTHON) -m loupe.model_records $(MODEL_RUNS)/spec/model --commit $$commit \
 	    --output doc/model_records.rst --points build/records/scurves.csv
 	@echo "model records written to doc/model_records.rst"
 
