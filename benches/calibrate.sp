@@ -106,6 +106,7 @@ xbdone done_a 0 0 vdd vdd done  sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------- run
 .control
 set num_threads = 1
+option klu noopiter
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(rst_n) v(done) v(hit) v(cal) v(xref.dp) v(xref.dn)

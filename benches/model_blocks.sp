@@ -72,6 +72,25 @@ let trip_mid  = 0
 let ramp_start = 0
 let ramp_end  = 0
 
+* ---------------------------------------------------------------- noise
+* Hits enabled for the pulse noise, then cal = 1 for the noise that the
+* search samples, where the shaper2 inputs sit on the line.
+alter vcal dc = 0
+alter vhit dc = @VDD@
+noise v(xch.dp, xch.dn) vstep dec 20 1k 100meg
+setplot previous
+wrdata noise.txt onoise_spectrum inoise_spectrum
+alter vhit dc = 0
+alter vcal dc = @VDD@
+noise v(xch.dp, xch.dn) vstep dec 20 1k 100meg
+setplot previous
+wrdata noise_cal.txt onoise_spectrum
+
+* The sparse solver serves the noise analyses, because KLU breaks .noise,
+* and KLU the rest, after one reset.
+option klu noopiter
+reset
+
 * ---------------------------------------------------------------- trim transfer
 * Rest level at the discriminator input, cal = 0 and lines equal, at the
 * codes that fit the transfer: all off, all on, each bit alone and each bit
@@ -114,20 +133,6 @@ op
 let line_gain = (const.level_mid - (v(xch.dp) - v(xch.dn))) / @VT_STEP@
 print line_gain
 echo "level_mid = $&const.level_mid"
-
-* ---------------------------------------------------------------- noise
-* Hits enabled for the pulse noise, then cal = 1 for the noise that the
-* search samples, where the shaper2 inputs sit on the line.
-alter vvt2 dc = @LINE@
-alter vhit dc = @VDD@
-noise v(xch.dp, xch.dn) vstep dec 20 1k 100meg
-setplot previous
-wrdata noise.txt onoise_spectrum inoise_spectrum
-alter vhit dc = 0
-alter vcal dc = @VDD@
-noise v(xch.dp, xch.dn) vstep dec 20 1k 100meg
-setplot previous
-wrdata noise_cal.txt onoise_spectrum
 
 * ---------------------------------------------------------------- pulse
 alter vcal dc = 0

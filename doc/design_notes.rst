@@ -505,3 +505,17 @@ operating point solved from zero fires at some line differences and not at
 others, in no monotonic order, in the old deck as in the new. The trip points
 of the two decks therefore differ by up to the width of that window, which is
 2 to 4 e- in the offsets. The codes and thresholds do not depend on it.
+
+40. Sign-off time
+=================
+
+The whole CI run at commit 437f0da took 46 minutes on 8 cores, against an aim
+of 30, while two other simulations shared the machine. The sign-off starts
+its runs in the order of the rows, so the three calibrate runs, whose row
+follows the 60 trim searches and the 60 model samples, began after 27
+minutes and took 10 to 12 minutes each. The calibrate deck now solves with
+KLU and sends its operating point straight to gmin stepping, which took the
+run at tt from 10.2 to 5.3 minutes with the same figures, and the model deck
+runs its two noise analyses first with the sparse solver, then resets once
+and runs the rest with KLU, which took a sample from about 60 to 42 s with
+figures within 0.3 % (gain) and 4 ns (peaking time) of the former deck.
