@@ -10,7 +10,7 @@ BUILD      := build/rtl
 
 COSIM_SOURCES := benches/calibrate_cosim.sv benches/reference_search.sv rtl/loupe_ctrl.sv
 
-.PHONY: setup rtl layout layout-image test calibrate signoff crossings recalibration clean
+.PHONY: setup rtl layout layout-image test calibrate signoff crossings recalibration plot-setup plots clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -103,6 +103,44 @@ recalibration: setup rtl layout
 	        || echo "   trim_recal did not run at $$corner" >> doc/recalibration.rst; \
 	done
 	@echo "recalibration written to doc/recalibration.rst"
+
+# ---------------------------------------------------------------- datasheet plots
+# Plots in doc/plots from runs of signoff/plots/loupe_plots.toml, outside CI.
+# Each run folder keeps the commit it was started at, and a run is made again
+# only when its folder is removed. The two runs are ordered so that no more
+# than two simulations go at once, even under make -j.
+PLOTS         := signoff/plots/loupe_plots.toml
+PLOT_RUNS     := build/plots
+PLOT_CORNERS  := tt,ss_cold,ff_hot
+PLOT_BENCHES  := pulse_shapes linearity noise trim_transfer
+SCURVE_RECORD ?= build/model/scurves.csv
+
+plot-setup: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+plots: plot-setup layout-image $(PLOT_RUNS)/channel/commit $(PLOT_RUNS)/trim/commit
+	@mkdir -p doc/plots
+	$(PYTHON) -m loupe.plots pulses $(PLOT_RUNS)/channel doc/plots/pulse_shapes.png
+	$(PYTHON) -m loupe.plots linearity $(PLOT_RUNS)/channel doc/plots/linearity.png
+	$(PYTHON) -m loupe.plots noise $(PLOT_RUNS)/channel doc/plots/noise_density.png
+	$(PYTHON) -m loupe.plots trim-transfer $(PLOT_RUNS)/channel doc/plots/trim_transfer.png
+	$(PYTHON) -m loupe.plots trim-spread $(PLOT_RUNS)/trim/spec/values.csv doc/plots/trim_spread.png
+	@if [ -f $(SCURVE_RECORD) ]; then \
+	    $(PYTHON) -m loupe.plots scurves $(SCURVE_RECORD) doc/plots/scurves.png; \
+	else \
+	    echo "plots: no s-curve plot, as the model has not written $(SCURVE_RECORD)"; \
+	fi
+
+$(PLOT_RUNS)/channel/commit: | rtl layout
+	@commit=$$($(PYTHON) -m loupe.plots revision) && \
+	signoff sim -j 2 $(PLOTS) $(PLOT_BENCHES) --corner $(PLOT_CORNERS) --out $(@D) && \
+	echo $$commit > $@
+
+# The trim rows of the plots configuration carry their own corners and samples
+$(PLOT_RUNS)/trim/commit: | rtl layout $(PLOT_RUNS)/channel/commit
+	@commit=$$($(PYTHON) -m loupe.plots revision) && \
+	signoff sim -j 2 $(PLOTS) trim --samples 20 --out $(@D) && \
+	echo $$commit > $@
 
 clean:
 	rm -rf build
