@@ -118,7 +118,10 @@ SCURVE_RECORD ?= build/model/scurves.csv
 plot-setup: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
-plots: plot-setup layout-image $(PLOT_RUNS)/channel/commit $(PLOT_RUNS)/trim/commit
+# The layout picture is made after the runs, because it names the commit and
+# would otherwise mark their stamps dirty.
+plots: plot-setup $(PLOT_RUNS)/channel/commit $(PLOT_RUNS)/trim/commit
+	$(MAKE) layout-image
 	@mkdir -p doc/plots
 	$(PYTHON) -m loupe.plots pulses $(PLOT_RUNS)/channel doc/plots/pulse_shapes.png
 	$(PYTHON) -m loupe.plots linearity $(PLOT_RUNS)/channel doc/plots/linearity.png

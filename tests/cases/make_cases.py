@@ -3,6 +3,7 @@
 # make_cases.py    Generates every test record in tests/cases
 # ----------------------------------------------------------------------------
 
+import csv
 import math
 import sys
 from pathlib import Path
@@ -35,6 +36,13 @@ CALIBRATION = dict(period=500e-9, release=21.25e-6, cycles=121, hits=[(84.3e-6, 
 
 SCURVE_CHARGE    = dict(threshold=400.0, width=25.0, trials=1000)
 SCURVE_THRESHOLD = dict(threshold=52.0, width=3.1, trials=200, seed=20240611)
+
+PLOT_SHAPE     = dict(amplitude=0.1185, tau=130e-9, baseline=-0.42e-3, injection=5.0005e-6)
+PLOT_TRIM      = dict(high=58.9e-3, wiggle=0.2e-3)
+PLOT_OFFSETS   = {"tt": [-96.5, 12.25, 140.0], "ss_cold": [-120.0, 30.5, 101.75]}
+PLOT_TRIMMED   = {"tt": [395.5, 402.0, 399.25], "ss_cold": [388.0, 409.5, 401.0]}
+PLOT_SCURVES   = {("tt", 1): 400.0, ("tt", 2): 410.0, ("ff_hot", 7): 380.0}
+PLOT_SCURVE_WIDTH = 25.0
 
 
 # --- Waveforms --------------------------------------------------------------
@@ -218,6 +226,79 @@ def make(folder: Path):
     write(folder / "header_only.txt", header, [])
     write(folder / "comment_only.txt", None, [])
     write(folder / "short.txt", header, rows[:3])
+
+    make_plot_cases(folder)
+
+
+# --- Plot cases -------------------------------------------------------------
+
+def value_rows(samples=True):
+    """Rows of signoff/loupe.toml's trim run, and those of the plots configuration."""
+    rows = []
+    for name, table in (("dispersion_{corner}", PLOT_TRIMMED), ("offset_before_trim", PLOT_OFFSETS)):
+        for corner, values in table.items():
+            spread = float(np.std(values, ddof=1))
+            rows.append([name.format(corner=corner), f"{corner}, sigma of 3 samples", repr(spread), "e-", "schematic"])
+    if samples:
+        for name, table in (("offset_each_sample", PLOT_OFFSETS), ("threshold_each_sample", PLOT_TRIMMED)):
+            rows += [[name, f"{corner} sample {index}", repr(value), "e-", "schematic"]
+                     for corner, values in table.items() for index, value in enumerate(values, start=1)]
+    return rows
+
+
+def write_csv(path, header, rows, tail=""):
+    # signoff writes values.csv through the csv module, so lines end in CR LF
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(header)
+        table.writerows(rows)
+        stream.write(tail)
+
+
+def make_plot_cases(folder: Path):
+    # pulse at the discriminator input, single scale layout
+    case = PLOT_SHAPE
+    time = case["injection"] - 0.4e-6 + uneven_time(1.6e-6, 10e-9)
+    vdisc = case["baseline"] + crrc2(time, case["amplitude"], case["tau"], case["injection"])
+    write(folder / "plots_shape.txt", ["time", "vdisc"], np.column_stack([time, vdisc]))
+
+    # trim core transfer, code as the scale
+    codes = np.arange(128.0)
+    level = PLOT_TRIM["high"] * (1 - codes / 63.5) + PLOT_TRIM["wiggle"] * np.sin(codes * 0.7)
+    write(folder / "plots_trim_transfer.txt", ["code", "level"], np.column_stack([codes, level]))
+
+    # values.csv of a trim run with and without the per-sample rows
+    header = ["row", "where", "value", "unit", "netlist"]
+    rows = value_rows()
+    write_csv(folder / "plots_values.csv", header, rows)
+    write_csv(folder / "plots_values_sigma_only.csv", header, value_rows(samples=False))
+    garbled = [list(row) for row in rows]
+    garbled[7][2] = garbled[7][2].replace(".", "x", 1)
+    write_csv(folder / "plots_values_garbled.csv", header, garbled)
+    cut = ",".join(rows[-1])
+    write_csv(folder / "plots_values_truncated.csv", header, rows[:-1], tail=cut[:len(cut) // 2])
+
+    # s-curves of the model
+    header = ["corner", "seed", "charge_e", "probability"]
+    charge = np.arange(300.0, 501.0, 25.0)
+    rows = [[corner, str(seed), f"{value:g}", f"{probability:.6f}"]
+            for (corner, seed), threshold in PLOT_SCURVES.items()
+            for value, probability in zip(charge, cdf((charge - threshold) / PLOT_SCURVE_WIDTH))]
+    write_csv(folder / "plots_scurves.csv", header, rows)
+    garbled = [list(row) for row in rows]
+    garbled[4][3] = "1.400000"
+    write_csv(folder / "plots_scurves_garbled.csv", header, garbled)
+    cut = ",".join(rows[-1])
+    write_csv(folder / "plots_scurves_truncated.csv", header, rows[:-1], tail=cut[:len(cut) // 2])
+
+    # cells that signoff hands a run, with the trim core extracted or not
+    ports = "vdd vss inp inn code0 code1 code2 code3 code4 code5 code6 cal ib outp outn"
+    device = "X0 outp ib vdd vdd sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6 as=0.2 ps=1.4 w=1 l=8"
+    (folder / "plots_cells_extracted.spice").write_text(
+        f"* The cells of bench trim_transfer\n* loupe_trim, extracted by Magic\n.subckt loupe_trim {ports}\n"
+        f"{device}\nC0 outp vss 1.2f\n.ends\n")
+    (folder / "plots_cells_schematic.spice").write_text(
+        f"* The cells of bench trim_transfer\n* loupe_trim\n.subckt loupe_trim {ports}\n{device}\n.ends\n")
 
 
 if __name__ == "__main__":
