@@ -417,13 +417,20 @@ def plot_noise(runs: dict[str, NoiseRun], source: Source, out) -> int:
         axis.loglog(run.frequency, run.density * 1e9, color=COLOURS.get(corner),
                     label=f"{corner}, {run.rms * 1e3:.2f} mV rms")
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise density (nV/sqrt(Hz))")
+    axis.set_ylabel("output noise density (nV/√Hz)")
     axis.set_title("Noise density at the discriminator input (vdisc)")
     axis.grid(True, which="minor", color="0.94", linewidth=0.4)
     low = min(run.frequency[0] for run in runs.values())
     high = max(run.frequency[-1] for run in runs.values())
-    axis.legend(loc="lower left", title=f"integrated from {low:.3g} to {high:.3g} Hz", title_fontsize=7)
+    axis.legend(loc="lower left", title=f"integrated from {_hertz(low)} to {_hertz(high)}", title_fontsize=7)
     return _save(figure, source, out)
+
+
+def _hertz(value: float) -> str:
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k")):
+        if value >= scale:
+            return f"{value / scale:.3g} {prefix}Hz"
+    return f"{value:.3g} Hz"
 
 
 def plot_transfer(levels: dict[str, np.ndarray], source: Source, out) -> int:
