@@ -10,7 +10,7 @@ BUILD      := build/rtl
 
 COSIM_SOURCES := benches/calibrate_cosim.sv benches/reference_search.sv rtl/loupe_ctrl.sv
 
-.PHONY: setup rtl layout layout-image ctrl-flow test calibrate signoff crossings recalibration clean
+.PHONY: setup rtl layout layout-image ctrl-flow test calibrate signoff crossings recalibration model-records plot-setup plots clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -121,6 +121,48 @@ model-records: setup rtl layout
 	$(PYTHON) -m loupe.model_records $(MODEL_RUNS)/spec/model --commit $$commit \
 	    --output doc/model_records.rst --points build/records/scurves.csv
 	@echo "model records written to doc/model_records.rst"
+
+# ---------------------------------------------------------------- datasheet plots
+# Plots in doc/plots from runs of signoff/plots/loupe_plots.toml, outside CI.
+# Each run folder keeps the commit it was started at, and a run is made again
+# only when its folder is removed. The two runs are ordered so that no more
+# than PLOT_JOBS simulations go at once, even under make -j.
+PLOTS         := signoff/plots/loupe_plots.toml
+PLOT_RUNS     := build/plots
+PLOT_CORNERS  := tt,ss_cold,ff_hot
+PLOT_BENCHES  := pulse_shapes linearity noise trim_transfer
+PLOT_JOBS     ?= 2
+SCURVE_RECORD ?= build/records/scurves.csv
+
+plot-setup: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+# The layout picture is made after the runs, because it names the commit and
+# would otherwise mark their stamps dirty.
+plots: plot-setup $(PLOT_RUNS)/channel/commit $(PLOT_RUNS)/trim/commit
+	$(MAKE) layout-image
+	@mkdir -p doc/plots
+	$(PYTHON) -m loupe.plots pulses $(PLOT_RUNS)/channel doc/plots/pulse_shapes.png
+	$(PYTHON) -m loupe.plots linearity $(PLOT_RUNS)/channel doc/plots/linearity.png
+	$(PYTHON) -m loupe.plots noise $(PLOT_RUNS)/channel doc/plots/noise_density.png
+	$(PYTHON) -m loupe.plots trim-transfer $(PLOT_RUNS)/channel doc/plots/trim_transfer.png
+	$(PYTHON) -m loupe.plots trim-spread $(PLOT_RUNS)/trim/spec/values.csv doc/plots/trim_spread.png
+	@if [ -f $(SCURVE_RECORD) ]; then \
+	    $(PYTHON) -m loupe.plots scurves $(SCURVE_RECORD) doc/plots/scurves.png; \
+	else \
+	    echo "plots: no s-curve plot, as the model has not written $(SCURVE_RECORD)"; \
+	fi
+
+$(PLOT_RUNS)/channel/commit: | rtl layout
+	@commit=$$($(PYTHON) -m loupe.plots revision) && \
+	signoff sim -j $(PLOT_JOBS) $(PLOTS) $(PLOT_BENCHES) --corner $(PLOT_CORNERS) --out $(@D) && \
+	echo $$commit > $@
+
+# The trim rows of the plots configuration carry their own corners and samples
+$(PLOT_RUNS)/trim/commit: | rtl layout $(PLOT_RUNS)/channel/commit
+	@commit=$$($(PYTHON) -m loupe.plots revision) && \
+	signoff sim -j $(PLOT_JOBS) $(PLOTS) trim --samples 20 --out $(@D) && \
+	echo $$commit > $@
 
 clean:
 	rm -rf build

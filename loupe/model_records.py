@@ -265,13 +265,15 @@ def report(samples, commit: str, folder: str) -> tuple[str, list]:
     return "\n".join(lines), points
 
 
-def write_points(points, path: Path) -> None:
+def write_points(points, path: Path, target: float = ARRAY_THRESHOLD) -> None:
+    """S-curve points at one global threshold, as the datasheet plots them."""
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "seed", "threshold_e", "charge_e", "probability"])
-        for corner, seed, target, charge, fraction in points:
-            writer.writerow([corner, seed, f"{target:g}", f"{charge:.3f}", f"{fraction:.5f}"])
+        writer.writerow(["corner", "seed", "charge_e", "probability"])
+        for corner, seed, threshold, charge, fraction in points:
+            if threshold == target:
+                writer.writerow([corner, seed, f"{charge:.3f}", f"{fraction:.5f}"])
 
 
 def main(argv=None) -> int:
@@ -280,7 +282,7 @@ def main(argv=None) -> int:
     parser.add_argument("folder", type=Path, help="run folder of the model bench (spec/model)")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--output", type=Path, required=True)
-    parser.add_argument("--points", type=Path, required=True)
+    parser.add_argument("--points", type=Path, required=True, help="CSV of the s-curve points at 400 e-")
     arguments = parser.parse_args(argv)
     try:
         samples = read_samples(arguments.folder)
