@@ -10,11 +10,11 @@ BUILD      := build/rtl
 
 COSIM_SOURCES := benches/calibrate_cosim.sv benches/reference_search.sv rtl/loupe_ctrl.sv
 
-.PHONY: setup rtl layout layout-image ctrl-flow test calibrate signoff crossings recalibration model-records plot-setup plots clean
+.PHONY: setup rtl layout layout-image ctrl-flow test calibrate signoff crossings recalibration model-records plots clean
 
 # ---------------------------------------------------------------- set-up
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 # ---------------------------------------------------------------- controller image for d_cosim
 rtl: $(BUILD)/calibrate_cosim.vvp
@@ -134,12 +134,9 @@ PLOT_BENCHES  := pulse_shapes linearity noise trim_transfer
 PLOT_JOBS     ?= 2
 SCURVE_RECORD ?= build/records/scurves.csv
 
-plot-setup: setup
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-
 # The layout picture is made after the runs, because it names the commit and
 # would otherwise mark their stamps dirty.
-plots: plot-setup $(PLOT_RUNS)/channel/commit $(PLOT_RUNS)/trim/commit
+plots: setup $(PLOT_RUNS)/channel/commit $(PLOT_RUNS)/trim/commit
 	$(MAKE) layout-image
 	@mkdir -p doc/plots
 	$(PYTHON) -m loupe.plots pulses $(PLOT_RUNS)/channel doc/plots/pulse_shapes.png

@@ -209,7 +209,6 @@ def test_missing_values_file_is_a_plain_failure(tmp_path, capsys):
 
 
 def test_spread_plot(tmp_path, cases):
-    pytest.importorskip("matplotlib")
     run = fake_run(tmp_path / "trim", cases, "trim", ["tt_sample_1", "ss_cold_sample_1"], {})
     shutil.copy(cases / "plots_values.csv", run / "spec" / "values.csv")
     out = tmp_path / "spread.png"
@@ -220,7 +219,6 @@ def test_spread_plot(tmp_path, cases):
 
 
 def test_scurve_plot(tmp_path, cases):
-    pytest.importorskip("matplotlib")
     curves = read_scurves(cases / "plots_scurves.csv")
     source = Source("plots_scurves.csv", tuple(curves), "model", "cb64588")
     out = tmp_path / "scurves.png"
