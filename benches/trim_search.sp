@@ -81,7 +81,6 @@ let line_gain       = 0
 let charge_gain     = 0
 let threshold_volts = 0
 let code            = 0
-let applied         = 0
 let low             = 0
 let high            = 0
 let middle          = 0
@@ -119,6 +118,27 @@ let line_gain = const.line_gain
 let charge_gain = const.charge_gain
 print line_gain charge_gain
 
+* ---------------------------------------------------------------- trip point
+* Line difference at which the channel stops firing at code 64, cal = 0: the
+* offset before trim. The residual of the trimmed channel shows in its
+* threshold.
+alter vhit dc = 0
+let const.low = 0
+let const.high = @SPAN2@
+repeat @TRIP_STEPS@
+  let const.middle = (const.low + const.high) / 2
+  alter vvt2 dc = @LINE@ - (const.middle - @SPAN@)
+  op
+  if v(comp) gt @HALF@
+    let const.low = const.middle
+  else
+    let const.high = const.middle
+  end
+end
+let trip_untrimmed = (const.low + const.high) / 2 - @SPAN@
+print trip_untrimmed
+alter vvt2 dc = @LINE@
+
 * ---------------------------------------------------------------- search
 * The sources start at code 64, the first trial. A bit that fires is kept and
 * one that does not is cleared, so the sources end at the trimmed code.
@@ -137,42 +157,7 @@ foreach index 6 5 4 3 2 1 0
 end
 let trim_code = const.code
 print trim_code
-
-* ---------------------------------------------------------------- trip points
-* Line difference at which the channel stops firing, at code 64 and at the
-* trimmed code, cal = 0.
 alter vcal dc = 0
-foreach trimmed 0 1
-  if $trimmed eq 0
-    let const.applied = 64
-  else
-    let const.applied = const.code
-  end
-  foreach index 0 1 2 3 4 5 6
-    alter vc$index dc = @VDD@ * (floor(const.applied / 2^$index) - 2 * floor(const.applied / 2^($index + 1)))
-  end
-
-  let const.low = 0
-  let const.high = @SPAN2@
-  repeat @TRIP_STEPS@
-    let const.middle = (const.low + const.high) / 2
-    alter vvt2 dc = @LINE@ - (const.middle - @SPAN@)
-    op
-    if v(comp) gt @HALF@
-      let const.low = const.middle
-    else
-      let const.high = const.middle
-    end
-  end
-
-  if $trimmed eq 0
-    let trip_untrimmed = (const.low + const.high) / 2 - @SPAN@
-    print trip_untrimmed
-  else
-    let trip_trimmed = (const.low + const.high) / 2 - @SPAN@
-    print trip_trimmed
-  end
-end
 
 * ---------------------------------------------------------------- thresholds
 * Smallest charge that fires the channel with the lines at the target, at the

@@ -510,12 +510,23 @@ of the two decks therefore differ by up to the width of that window, which is
 =================
 
 The whole CI run at commit 437f0da took 46 minutes on 8 cores, against an aim
-of 30, while two other simulations shared the machine. The sign-off starts
-its runs in the order of the rows, so the three calibrate runs, whose row
-follows the 60 trim searches and the 60 model samples, began after 27
-minutes and took 10 to 12 minutes each. The calibrate deck now solves with
-KLU and sends its operating point straight to gmin stepping, which took the
-run at tt from 10.2 to 5.3 minutes with the same figures, and the model deck
-runs its two noise analyses first with the sparse solver, then resets once
-and runs the rest with KLU, which took a sample from about 60 to 42 s with
-figures within 0.3 % (gain) and 4 ns (peaking time) of the former deck.
+of 30, while two other simulations shared the machine, and the run at
+4e4a64b, alone on the machine, took longer than 30 minutes as well. The
+sign-off starts its runs in the order of the rows, so the three calibrate
+runs, whose row follows the 60 trim searches and the 60 model samples, begin
+last and set the end of the run. Four changes shorten it.
+
+- The calibrate deck solves with KLU and sends its operating point straight
+  to gmin stepping. Its run at tt went from 10.2 to 5.3 minutes with the same
+  figures.
+- The model deck runs its two noise analyses first with the sparse solver,
+  then resets once and runs the rest with KLU. A sample went from about 60 to
+  42 s, and on two seeds at tt the figures moved by at most 0.3 % (gain) and
+  4 ns (peaking time). Its ramp runs with a 50 ns step in place of 20 ns,
+  which moved the threshold of those seeds by 0.03 e-.
+- The trim search finds the trip point at code 64 alone, in 12 steps over
+  +-50 mV of line difference (24 uV a step). The trip point at the trimmed
+  code was a second reading of the residual that the threshold gives, and
+  fell inside the hysteresis window anyway.
+- The threshold bisection runs 8 steps over 100 to 700 e- in place of 9 over
+  0 to 1200 e-, at the same 2.34 e- a step.

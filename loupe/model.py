@@ -347,7 +347,7 @@ TRIP_STEPS = 8
 RAMP_HALF = 0.4e-3
 RAMP_HOLD = 2e-6
 RAMP_END = 52e-6
-RAMP_STEP = 20e-9
+RAMP_STEP = 50e-9
 
 
 def block_deck(header: str, netlist: str, vdd: float, template: Path = DECK,

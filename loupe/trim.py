@@ -18,8 +18,11 @@ INJECTION_FARAD = 1.7e-15
 TARGET_ELECTRONS = 400.0
 LINE_LEVEL = 0.8
 VT_STEP = 0.01
-TRIP_SPAN = 0.1
-TRIP_STEPS = 16
+TRIP_SPAN = 0.05
+TRIP_STEPS = 12
+Q_LOW = 100.0
+Q_HIGH = 700.0
+Q_STEPS = 8
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -87,8 +90,8 @@ DECK = ROOT / "benches" / "trim_search.sp"
 FIELD = re.compile(r"@([A-Z_0-9]+)@")
 
 
-def search_deck(header: str, netlist: str, vdd: float, low: float = 0.0, high: float = 1200.0,
-                steps: int = 9, channel: str | None = None, sensor: str | None = None,
+def search_deck(header: str, netlist: str, vdd: float, low: float = Q_LOW, high: float = Q_HIGH,
+                steps: int = Q_STEPS, channel: str | None = None, sensor: str | None = None,
                 cells: str = KIT_CELLS, template: Path = DECK,
                 shifted_temp: float | None = None) -> str:
     """The search deck of benches/ with its paths and numbers filled in.
@@ -132,16 +135,11 @@ def rail_code(code: float) -> int:
     return int(code in (0, 127))
 
 
-def worst_trip(untrimmed: float, trimmed: float) -> float:
-    """The trip point farthest from zero, which must stay inside the bisection span."""
-    return max(abs(untrimmed), abs(trimmed))
-
-
 def check_brackets(values: dict[str, float], low: float, high: float) -> None:
     if values["bracket_low"] <= low or values["bracket_high"] >= high:
         raise TrimError(f"the threshold lies outside the searched {low:g} to {high:g} e-")
     edge = TRIP_SPAN * (1 - 2.0 ** (1 - TRIP_STEPS))
-    if worst_trip(values["trip_untrimmed"], values["trip_trimmed"]) > edge:
+    if abs(values["trip_untrimmed"]) > edge:
         raise TrimError(f"a trip point lies outside +-{TRIP_SPAN * 1e3:g} mV of line difference")
 
 
@@ -152,7 +150,7 @@ def shifted_temperature(temperature: float, shift: float, low: float = 0.0, high
     return temperature + shift if temperature + shift <= high else temperature - shift
 
 
-def figures(values: dict[str, float], low: float = 0.0, high: float = 1200.0) -> dict[str, float]:
+def figures(values: dict[str, float], low: float = Q_LOW, high: float = Q_HIGH) -> dict[str, float]:
     """Sign-off figures from the values that the search deck printed."""
     gains = Gains(values["charge_gain"], values["line_gain"])
     if gains.charge_v_per_e <= 0 or gains.line_v_per_v <= 0:
@@ -169,12 +167,11 @@ def figures(values: dict[str, float], low: float = 0.0, high: float = 1200.0) ->
         "trim_code": values["trim_code"],
         "rail_code": rail_code(values["trim_code"]),
         "offset_untrimmed_e": electrons(values["trip_untrimmed"], gains),
-        "offset_trimmed_e": electrons(values["trip_trimmed"], gains),
         "threshold_e": values["threshold_e"],
     }
 
 
-PRINTED = ["line_gain", "charge_gain", "trim_code", "trip_untrimmed", "trip_trimmed", "threshold_e",
+PRINTED = ["line_gain", "charge_gain", "trim_code", "trip_untrimmed", "threshold_e",
            "bracket_low", "bracket_high"]
 SHIFTED = ["threshold_shifted_e", "shifted_low", "shifted_high"]
 

@@ -9,8 +9,7 @@ from pathlib import Path
 import pytest
 
 from loupe.trim import (PRINTED, SHIFTED, Gains, TrimError, check_brackets, electrons, figures,
-                        printed_values, rail_code, run_ngspice, search_deck, shifted_temperature,
-                        worst_trip)
+                        printed_values, rail_code, run_ngspice, search_deck, shifted_temperature)
 
 CASES = Path(__file__).parent / "cases"
 STUB = CASES / "stub_channel.spice"
@@ -55,9 +54,8 @@ def test_stub_search_ends_at_the_last_firing_code(stub_values):
     assert stub_values["trim_code"] == 74
 
 
-def test_stub_trip_points(stub_values):
-    assert stub_values["trip_untrimmed"] == pytest.approx((OFFSET - 0.5 * STEP) / LINE_GAIN, abs=5e-6)
-    assert stub_values["trip_trimmed"] == pytest.approx((OFFSET - 10.5 * STEP) / LINE_GAIN, abs=5e-6)
+def test_stub_trip_point_at_mid_code(stub_values):
+    assert stub_values["trip_untrimmed"] == pytest.approx((OFFSET - 0.5 * STEP) / LINE_GAIN, abs=2.5e-5)
 
 
 def test_stub_threshold_in_electrons(stub_values):
@@ -201,20 +199,14 @@ def test_rail_code_rejects_other_values(code):
         rail_code(code)
 
 
-@pytest.mark.parametrize("untrimmed, trimmed", [(0.08, -0.001), (-0.001, 0.08), (-0.08, 0.001), (0.001, -0.08)])
-def test_worst_trip_in_both_orders(untrimmed, trimmed):
-    assert worst_trip(untrimmed, trimmed) == pytest.approx(0.08)
-
-
 def brackets(**changes):
-    values = {"bracket_low": 400.0, "bracket_high": 402.0, "trip_untrimmed": 0.005, "trip_trimmed": 0.0001}
+    values = {"bracket_low": 400.0, "bracket_high": 402.0, "trip_untrimmed": 0.005}
     values.update(changes)
     return values
 
 
-@pytest.mark.parametrize("changes", [{"trip_untrimmed": 0.0999999}, {"trip_trimmed": 0.0999999},
-                                     {"trip_untrimmed": -0.0999999}, {"trip_trimmed": -0.0999999}])
-def test_trip_at_the_span_edge_fails_in_either_order(changes):
+@pytest.mark.parametrize("changes", [{"trip_untrimmed": 0.0499999}, {"trip_untrimmed": -0.0499999}])
+def test_trip_at_either_span_edge_fails(changes):
     with pytest.raises(TrimError, match="trip point"):
         check_brackets(brackets(**changes), 0.0, 1200.0)
 
