@@ -128,8 +128,8 @@ its layout.
      - Command
      - Commit
    * - S
-     - ``.ci/run`` on a clean clone with an empty HOME (``signoff run`` on both configurations)
-     - 437f0da
+     - ``.ci/run`` on a clean clone with an empty HOME (``signoff run`` on both configurations, 29 minutes on 8 cores)
+     - dfed927
    * - M
      - ``make model-records`` (model bench over 20 seeds a corner, s-curves, array)
      - f193438
@@ -144,7 +144,7 @@ its layout.
      - f814fa5
    * - P
      - ``make plots`` (pulse shapes, linearity, noise, trim transfer, seeds, s-curves)
-     - @PLOTS@
+     - dfed927
 
 4.1 Front end
 -------------
@@ -179,12 +179,12 @@ come from the model bench on the same seeds.
 ===========================================  ============  ======  =======  ======  ======  ==========
 Row                                          Limit         tt      ss_cold  ff_hot  Margin  Source
 ===========================================  ============  ======  =======  ======  ======  ==========
-Dispersion after calibration (e- rms)        at most 25    5.8     6.3      9.1     15.9    schematic
+Dispersion after calibration (e- rms)        at most 25    5.7     6.7      8.7     16.3    schematic
 Offset before trim (e- rms)                  printed       101     116      127             schematic
-Model dispersion, noise-free (e- rms)        printed       5.1     5.8      8.0             model
-Model and transistors agree                  at most 1     0.24    0.15     0.37    0.63    model
+Model dispersion, noise-free (e- rms)        printed       5.1     5.8      7.9             model
+Model and transistors agree                  at most 1     0.18    0.30     0.28    0.70    model
 Model dispersion with noise (e- rms)         printed       6.4     10.4     9.2             model
-Model noise-hit rate at 400 e- (kHz)         printed       23.1    34.0     23.8            model
+Model noise-hit rate at 400 e- (kHz)         printed       22.9    33.8     22.7            model
 Whole channel, failed steps                  0             0       0        0               schematic
 Calibration time (cycles of 2 MHz)           at most 128   121     121      121     7       schematic
 Hits of a 600 e- pulse                       exactly 1     1       1        1               schematic
@@ -320,21 +320,22 @@ The model's noise-free dispersion agrees with the transistors' at every corner
 (section 4.2). Seed by seed in run S, its trim code equals the search's on
 transistors in 56 of the 60 seeds and differs by one code in the other four,
 each with the margin of the last bit within a few electrons of zero. The
-model's threshold sits 27.5, 30.7 and 31.4 e- below the transistors' on
+model's threshold sits 27.7, 30.6 and 31.5 e- below the transistors' on
 average at tt, ss_cold and ff_hot, because it takes the static trip point
 while a pulse of 250 to 300 ns needs overdrive to fire the discriminator. That
 offset is common to every channel and is taken up by the global threshold. The
-fitted noise terms give 106 to 119 e- at tt (series 43 to 50, parallel 97 to
-110, no 1/f term), below the integrated ENC of 129 to 141 e-, because the
+fitted noise terms give 106 to 119 e- at tt (series 43 to 50, parallel 96 to
+109, no 1/f term), below the integrated ENC of 129 to 140 e-, because the
 channel's weighting is not an ideal CR-RC2 and the CSA's low-frequency noise
 lies below the fitting band. The offset budget of the model gives 122, 140 and
 152 e- at tt, ss_cold and ff_hot against 101, 116 and 127 e- over the seeds
 (run M).
 
 The long records of run M (Model records, sections 1 and 2) are summarised in
-the following table, and every figure in it comes from the model. The s-curves scan each seed, calibrated with noise,
-in charge at thresholds of 300, 400 and 500 e-. The array draws 10,000
-channels from the spread of the 20 seeds and sets them to 400 e-.
+the following table, and every figure in it comes from the model. The s-curves
+scan each seed, calibrated with noise, in charge at thresholds of 300, 400 and
+500 e-. The array draws 10,000 channels from the spread of the 20 seeds and
+sets them to 400 e-.
 
 =========  ===================  ===========  ==============  ==============  ==================
 Corner     S-curve width (e-)   Array (e-)   Array, noisy    Rate (kHz)      Array rate (MHz)
@@ -398,8 +399,11 @@ it.
 .. image:: plots/pulse_shapes.png
 
 Pulse shapes at the discriminator input for 150, 600, 2000 and 4000 e- at
-each corner (schematic, trim core extracted). At ff_hot the large pulses
-undershoot by up to about 25 mV after 600 ns.
+each corner (schematic, trim core extracted). After 4000 e- the output
+undershoots its baseline by 37.5 mV at tt, still falling at the end of the
+2 us record, by 6.8 mV at ss_cold and by 27.5 mV at ff_hot, 1.1 us after the
+charge. A pulse that follows within those microseconds sits on the
+undershoot, which matters for the pile-up at high rates.
 
 .. image:: plots/linearity.png
 
@@ -435,8 +439,8 @@ The following are not met, each with its reason.
 - Power stretch of 15 uW: the channel takes 17.3 uW at tt.
 - Peaking time at the crossing of fast devices, 1.9 V, 70 C and high R and C:
   199.4 ns against 200 ns (section 9).
-- Peaking time over the mismatch seeds: 244 to 359 ns at tt, 263 to 385 ns at
-  ss_cold and 187 to 220 ns at ff_hot (model bench, run M). The channel's own
+- Peaking time over the mismatch seeds: 240 to 356 ns at tt, 262 to 380 ns at
+  ss_cold and 184 to 217 ns at ff_hot (model bench, run S). The channel's own
   bias reference spreads every branch current by 14.9 % rms at tt, and the
   weak-inversion time constants follow it. The peaking row holds the nominal
   channel. A reference shared by a column of channels would remove the

@@ -152,7 +152,7 @@ when it was made, so values are copied into shell variables before each new
 analysis, and a shell variable loses a leading minus sign.
 
 14. Trim range of long followers
-=========================
+================================
 Followers of 5 x 10 um, sized for matching, ran in moderate inversion, where
 the level shift per step is larger than n Ut. The trim covered +-64 mV with
 steps of 0.94 to 1.15 mV at ss_cold, above the 0.9 mV allowed. Followers of
@@ -425,7 +425,7 @@ rst_n and the outputs. The longest path between registers arrives after
 flow repaired to.
 
 36. Trip point of the model inside the hysteresis
-==========================================
+=================================================
 
 The first model took the discriminator's trip point at mid-code from the same
 bisection on operating points that the trim search uses. On 20 seeds at tt
@@ -454,9 +454,9 @@ two follower slopes.
 ===============================
 
 The model bench measures each seed's pulse through the whole channel. Over 20
-seeds the peaking time spans 244 to 359 ns at tt, 263 to 385 ns at ss_cold
-and 187 to 220 ns at ff_hot, about the nominal 280, 290 and 207 ns of the
-pulse bench. Operating points of the 20 seeds at tt show every branch current
+seeds the peaking time spans 240 to 356 ns at tt, 262 to 380 ns at ss_cold
+and 184 to 217 ns at ff_hot in the sign-off run at dfed927, about the nominal
+280, 290 and 207 ns of the pulse bench. Operating points of the 20 seeds at tt show every branch current
 moving together: the CSA input device carries 3.59 uA on average with 14.9 %
 rms over the seeds, in the two shortest and two longest seeds the shaper
 tails follow by the same ratio, and the peaking time goes as that current to the power -0.71 (correlation -0.97). The

@@ -19,21 +19,21 @@ threshold pair (vt1, vt2).
 ```
 
 The blocks are hand-written ngspice subcircuits in `netlist/`, the controller is SystemVerilog in
-`rtl/`, the benches are plain ngspice decks in `benches/`, and the measurement code is the Python
-package `loupe/`. The trim core (the DAC unit array with its two followers, common-centroid) is drawn
-by `layout/loupe_trim.py` with klayout.db, and every channel bench simulates its extracted netlist.
-The design is described in `doc/`: the review of the plan and of the first cut in
-`doc/design_review.rst`, the failures met on the way in `doc/design_notes.rst`, the drawn core in
-`doc/loupe_trim_layout.rst`, and the runs outside CI in `doc/crossings.rst` and
-`doc/recalibration.rst`.
+`rtl/` with its OpenROAD flow settings in `flow/loupe_ctrl/`, the benches are plain ngspice decks in
+`benches/`, and the measurement code and the channel model are the Python package `loupe/`. The trim
+core (the DAC unit array with its two followers, common-centroid) is drawn by `layout/loupe_trim.py`
+with klayout.db, and every channel bench simulates its extracted netlist. The datasheet is
+`doc/datasheet.rst`. Beside it, `doc/` holds the design review, the design notes, the drawn core, and
+the records made outside CI: the crossings of the ranges, the recalibration after a temperature
+change, and the model's s-curves and 10,000-channel array.
 
 ## Results
 
-The table gives the figures of the whole sign-off run at commit 3f9e90d (`signoff run` on
+The table gives the figures of the whole sign-off run at commit dfed927 (`signoff run` on
 `signoff/loupe.toml` and `signoff/loupe_trim.toml`, run by `.ci/run` on a clean clone with an empty
-HOME, in 32 minutes on 8 cores against an aim of 30, most of it the 60 trim searches). They come from
-the schematic with junction areas and estimated wire loads, with the trim core extracted from its
-layout. The limits are the specification's.
+HOME, in 29 minutes on 8 cores). They come from the schematic with junction areas and estimated
+wire loads, with the trim core extracted from its layout, except the model's rows, which come from the
+Python model fed by block simulations of the same seeds. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -41,35 +41,39 @@ layout. The limits are the specification's.
 | Peaking time, 2000 e- | 200 to 300 ns | 279.7 | 290.4 | 207.4 | met |
 | Charge gain at the discriminator input | at least 30 uV/e- | 51.1 | 44.8 | 40.2 | met |
 | Nonlinearity up to 4000 e- | at most 3 % | 0.62 | 0.53 | 1.30 | met |
-| Dispersion after calibration, 20 seeds | at most 25 e- | 5.5 | 6.3 | 8.6 | met |
-| Offset before trim, 20 seeds (printed) | none | 101 | 116 | 127 | e- rms |
+| Dispersion after calibration, 20 seeds, e- rms | at most 25 e- | 5.7 | 6.7 | 8.7 | met |
+| Model: dispersion after calibration, noise-free | printed | 5.1 | 5.8 | 7.9 | model |
+| Model agrees with transistors (goal) | at most 1 | 0.18 | 0.30 | 0.28 | met |
+| Model: dispersion with noise | printed | 6.4 | 10.4 | 9.2 | model |
+| Model: noise-hit rate at 400 e-, kHz | printed | 22.9 | 33.8 | 22.7 | model |
+| Offset before trim, 20 seeds, e- rms | printed | 101 | 116 | 127 | printed |
 | Whole channel with controller, failed steps | 0 | 0 | 0 | 0 | met |
 | Calibration time | at most 128 cycles | 121 | 121 | 121 | met |
 | Hits for 600 e- / 150 e- above 400 e- | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | met |
-| Static power | at most 25 uW (stretch 15) | 17.3 | | | met (stretch not met) |
+| Static power | at most 25 uW (stretch 15) | 17.3 |  |  | met (stretch not met) |
 | CSA phase margin: normal, in reset, tracking | at least 60 deg | 85 / 79 / 108 | 87 / 73 / 92 | 74 / 82 / 97 | met |
 | Discriminator loop phase margin | at least 60 deg | 78 | 180 | 76 | met |
-| Bias start-up | at most 10 us | 0.06 | 0.21 | 0 | met |
+| Bias start-up | at most 10 us | 0.06 | 0.21 | 0.00 | met |
 | Trim core: backward steps of 128 codes (extracted) | 0 | 0 | 0 | 0 | met, DRC and LVS clean |
-| Controller bench, failures and unknown outputs | 0 | 0 / 0 | | | met (Icarus) |
-| Controller flow, slack and routing | see limits | | | | not built |
-| Model rows and agreement goals | see limits | | | | not built |
+| Controller bench, failures and unknown outputs | 0 | 0 / 0 |  |  | met (Icarus) |
+| Controller flow: setup / hold slack, route violations | at least 0 ns, 0 | 397.0 / 0.197 ns, 0 |  |  | met (OpenROAD) |
 
-Both sign-offs end `SIGNOFF OPEN`: every failure is on the pending list, and only the controller's
-OpenROAD flow rows and the model's agreement goals are open. These rows keep `signoff run --release`
-from passing. The four planted faults of the specification are three so far: the bias start-up
-pull-up with its gate on vdd (caught by the start-up row), the CSA feedback capacitor drawn at twice
-its side (the gain row, a figure of the model) and the trim core's switch gates swapped in the layout
-(the monotonicity row); the controller fault is not built yet. The channel must be recalibrated
-through rst_n after a temperature change of more than 20 C. After a 20 C change the dispersion is
-7.0, 8.9 and 8.2 e- rms at tt, ss_cold and ff_hot (`doc/recalibration.rst`). Of the
-crossings of the ranges that `make crossings` ran outside CI (`doc/crossings.rst`), one misses a row:
-the peaking time is 199.4 ns with fast devices at 1.9 V and 70 C and high R and C, where the oxide
-load of the CSA against its MIM feedback capacitor shortens the rise. It is listed among the open
-items.
+Both sign-offs end `SIGNOFF PASS`, and the four planted faults are caught: the bias start-up pull-up
+with its gate on vdd (start-up row), the CSA feedback capacitor drawn at twice its side (gain row; it
+also drops the model's gain to about 0.3 of its value and raises its noise-hit rate tenfold), the trim core's switch
+gates swapped in the layout (monotonicity row) and the controller keeping a trial bit on a 4-4 tie
+(controller bench). No row of the specification is open, so none keeps `signoff run --release` from
+passing; the release run itself was not made. The stretch rows for ENC (110 e-) and power (15 uW)
+are not met. The channel must be recalibrated through rst_n after a temperature change of more than
+20 C; after a 20 C change the dispersion is 7.0, 8.9 and 8.2 e- rms at tt, ss_cold and ff_hot
+(`make recalibration` at commit 94cf501).
 
-Rows that are not met and parts that are not built are listed, with their figure and reason, in
-`signoff/pending`, which CI prints.
+Two items stay on the open list, `signoff/pending`, which CI prints. Of the crossings of the ranges
+that `make crossings` ran outside CI, one misses a row: the peaking time is 199.4 ns with fast devices
+at 1.9 V and 70 C and high R and C, where the oxide load of the CSA against its MIM feedback capacitor
+shortens the rise. And over the mismatch seeds the peaking time spans 240 to 356 ns at tt, because the
+channel's own bias reference spreads every branch current by 14.9 % rms and the weak-inversion time
+constants follow it; the peaking row holds the nominal channel.
 
 ## Sign-off
 
@@ -81,13 +85,16 @@ that every failure is on the pending list.
 ## Set-up
 
 The tools are the ones on this machine: ngspice with d_cosim and Icarus, KLayout with the klayout
-module of `$PYTHON_EXE`, Magic and netgen, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy,
-scipy and pytest. Two commands do the set-up and run:
+module of `$PYTHON_EXE`, Magic and netgen, yosys and OpenROAD with the flow scripts under
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest.
+Two commands do the set-up and run:
 
 | Command | What it does |
 |---|---|
 | `make calibrate` | installs the Python packages, builds the controller image and the trim core's GDS, and runs the main job: the whole channel from power-up through calibration to the 600 e- and 150 e- pulses at the typical corner, printing its progress |
-| `make test` | installs the Python packages and runs the measurement tests (`python3 -m pytest -q tests`) |
+| `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 
-`make signoff` runs both sign-offs, as CI does in `.ci/run`. `make crossings` and `make
-recalibration` run the longer records outside CI and write their results into `doc/`.
+`make signoff` runs both sign-offs, as CI does in `.ci/run`. `make ctrl-flow` runs the controller's
+OpenROAD flow alone. `make crossings`, `make recalibration` and `make model-records` run the longer
+records outside CI and write them into `doc/`, and `make plots` makes the datasheet's plots in
+`doc/plots/`.
