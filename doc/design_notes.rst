@@ -530,3 +530,10 @@ last and set the end of the run. Four changes shorten it.
   fell inside the hysteresis window anyway.
 - The threshold bisection runs 8 steps over 100 to 700 e- in place of 9 over
   0 to 1200 e-, at the same 2.34 e- a step.
+
+With these changes the whole CI run took 29 minutes at dfed927 and 33 minutes
+at 853a58e, which changed only documents, on the same machine with nothing
+else running. The spread lies in the spec stage (22 and 25.5 minutes). The
+fault stage takes 4 to 4.5 minutes, most of it the start-up bench under the
+start-up fault, which runs two corners at a time for about 2.2 minutes each.
+

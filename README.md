@@ -31,7 +31,7 @@ change, and the model's s-curves and 10,000-channel array.
 
 The table gives the figures of the whole sign-off run at commit dfed927 (`signoff run` on
 `signoff/loupe.toml` and `signoff/loupe_trim.toml`, run by `.ci/run` on a clean clone with an empty
-HOME, in 29 minutes on 8 cores). They come from the schematic with junction areas and estimated
+HOME, in 29 minutes on 8 cores; a second run of the same sources at 853a58e took 33 minutes). They come from the schematic with junction areas and estimated
 wire loads, with the trim core extracted from its layout, except the model's rows, which come from the
 Python model fed by block simulations of the same seeds. The limits are the specification's.
 
