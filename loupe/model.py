@@ -21,7 +21,7 @@ from loupe.noise import integrated_noise
 from loupe.pulse import measure_pulse
 from loupe.records import RecordError, read_record
 from loupe.trim import (ELECTRON, INJECTION_FARAD, KIT_CELLS, LINE_LEVEL, ROOT, TARGET_ELECTRONS,
-                        VT_STEP, TrimError, run_ngspice)
+                        VT_STEP, TrimError, fill_deck, run_ngspice)
 
 BITS = 7
 CODES = 1 << BITS
@@ -339,7 +339,6 @@ class Channel:
 # --- Block figures ----------------------------------------------------------
 
 DECK = ROOT / "benches" / "model_blocks.sp"
-FIELD = re.compile(r"@([A-Z_0-9]+)@")
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 LEVEL = re.compile(rf"^level\s+(\d+)\s+{NUMBER}\s*$", re.M)
 SPAN = 0.025
@@ -373,11 +372,7 @@ def block_deck(header: str, netlist: str, vdd: float, template: Path = DECK,
         "RAMP_STEP": f"{RAMP_STEP:g}",
         "CODES": " ".join(str(code) for code in transfer_codes()),
     }
-    text = template.read_text()
-    unknown = sorted(set(FIELD.findall(text)) - set(values))
-    if unknown:
-        raise ModelError(f"{template.name} has unknown fields {', '.join(unknown)}")
-    return FIELD.sub(lambda match: values[match.group(1)], text)
+    return fill_deck(template, values, ModelError)
 
 
 def printed_levels(text: str) -> dict[int, float]:

@@ -119,10 +119,15 @@ def search_deck(header: str, netlist: str, vdd: float, low: float = Q_LOW, high:
         "Q_STEPS": str(steps),
         "SHIFTED_TEMP": "" if shifted_temp is None else f"{shifted_temp:g}",
     }
+    return fill_deck(template, values)
+
+
+def fill_deck(template: Path, values: dict[str, str], error=TrimError) -> str:
+    """A deck template with every @FIELD@ replaced; a field without a value fails."""
     text = template.read_text()
     unknown = sorted(set(FIELD.findall(text)) - set(values))
     if unknown:
-        raise TrimError(f"{template.name} has unknown fields {', '.join(unknown)}")
+        raise error(f"{template.name} has unknown fields {', '.join(unknown)}")
     return FIELD.sub(lambda match: values[match.group(1)], text)
 
 
