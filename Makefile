@@ -10,7 +10,7 @@ BUILD      := build/rtl
 
 COSIM_SOURCES := benches/calibrate_cosim.sv benches/reference_search.sv rtl/loupe_ctrl.sv
 
-.PHONY: setup rtl layout layout-image ctrl-flow test calibrate signoff crossings recalibration model-records plots clean
+.PHONY: setup rtl layout layout-image ctrl-flow test calibrate signoff crossings threshold-lines recalibration model-records plots clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -89,6 +89,19 @@ crossings: setup rtl layout
 	   echo "signoff/crossings/loupe_crossings.toml. The lines below are as printed."; \
 	   for corner in $(CROSSING_CORNERS); do cat build/crossings/$$corner.rst; done; } > doc/crossings.rst
 	@echo "crossings written to doc/crossings.rst"
+
+# ---------------------------------------------------------------- shared threshold lines
+# The nominal channel's 400 e- setting of vt1 - vt2 at every corner of the
+# sign-off and the crossings, written to benches/threshold_lines.toml, which
+# the trim search and the model give every sample of the corner.
+LINES_FILE    := benches/threshold_lines.toml
+LINE_CORNERS  := tt,ss_cold,ff_hot,ff_low_supply,ss_passives_low,ff_passives_high
+
+threshold-lines: setup rtl layout
+	@rm -rf build/lines
+	signoff sim $(CROSSINGS) trim_lines --corner $(LINE_CORNERS) --samples 0 --out build/lines
+	$(PYTHON) -m loupe.lines build/lines/spec/trim_lines --corners $(LINE_CORNERS) \
+	    --commit $$(git rev-parse --short HEAD) --output $(LINES_FILE)
 
 # ---------------------------------------------------------------- recalibration
 # Twenty seeds calibrated at each corner and measured 20 C away, outside CI.

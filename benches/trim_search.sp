@@ -113,10 +113,20 @@ let vdisc = v(xch.dp) - v(xch.dn)
 meas tran pulse_base find vdisc at = 10n
 meas tran pulse_peak max vdisc from = 20n to = 1.52u
 let const.charge_gain = (pulse_peak - pulse_base) / 2000
-let const.threshold_volts = @TARGET@ * const.charge_gain / const.line_gain
 let line_gain = const.line_gain
 let charge_gain = const.charge_gain
 print line_gain charge_gain
+
+* ---------------------------------------------------------------- threshold lines
+* Every sample of a corner takes the one vt1 - vt2 that an array shares,
+* so its own gain spread shows in its threshold. Only the nominal channel,
+* which sets that shared difference, takes it from its own gains.
+let const.threshold_volts = @LINE_DIFFERENCE@
+if @OWN_LINES@ eq 1
+  let const.threshold_volts = @TARGET@ * const.charge_gain / const.line_gain
+end
+let line_difference = const.threshold_volts
+print line_difference
 
 * ---------------------------------------------------------------- trip point
 * Line difference at which the channel stops firing at code 64, cal = 0: the
