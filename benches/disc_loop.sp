@@ -49,13 +49,17 @@ vinj   inj   0     dc 0 ac 1
 * state has no unity crossing and counts as 180 deg, with its peak gain printed.
 .control
 set num_threads=1
-foreach side -1 1
-  alterparam vdiff = $side * 17.6m
+* Each state's input difference is given as a literal, because alterparam
+* keeps only the first token of an expression such as $side * 17.6m and so
+* set the input 1 V from the trip point.
+foreach vdiff_now -17.6m 17.6m
+  alterparam vdiff = $vdiff_now
   reset
   op
+  let vdiff_set = v(inps) - v(inns)
   let rest_gate = v(gate)
   let rest_sum = v(xcore.sum)
-  print rest_gate rest_sum
+  print vdiff_set rest_gate rest_sum
   ac dec 50 1k 10g
   let loop = -v(gate) / v(clamp)
   let loop_db = db(loop)
@@ -69,7 +73,7 @@ foreach side -1 1
   else
     let margin = 180
   end
-  if $side lt 0
+  if $vdiff_now lt 0
     let margin_idle_deg = margin
     print margin_idle_deg
     set idle_text = "$&margin"

@@ -20,8 +20,8 @@ from scipy.special import beta
 from loupe.noise import integrated_noise
 from loupe.pulse import measure_pulse
 from loupe.records import RecordError, read_record
-from loupe.trim import (ELECTRON, INJECTION_FARAD, KIT_CELLS, LINE_LEVEL, ROOT, TARGET_ELECTRONS,
-                        VT_STEP, TrimError, fill_deck, run_ngspice)
+from loupe.trim import (ELECTRON, INJECTION_FARAD, KIT_CELLS, LINE_LEVEL, ROOT, VT_STEP, TrimError,
+                        corner_lines, fill_deck, run_ngspice)
 
 BITS = 7
 CODES = 1 << BITS
@@ -320,9 +320,9 @@ class Channel:
         """Rest level above the trip point; positive fires."""
         return float(self.transfer.level(code, cal)) - self.trip_level
 
-    def threshold_e(self, code: int, target_e: float = TARGET_ELECTRONS) -> float:
-        """Charge that fires with the lines at target_e: target + (trip - rest) / gain."""
-        return target_e - self.margin(code, cal=False) / self.gain_v_per_e
+    def threshold_e(self, code: int, line_difference: float) -> float:
+        """Charge that fires at vt1 - vt2 = line_difference: (lines x line gain + trip - rest) / gain."""
+        return (line_difference * self.line_gain - self.margin(code, cal=False)) / self.gain_v_per_e
 
     def calibrate(self, generator=None) -> int:
         """Trim code of the search, noise-free without a generator."""
@@ -442,14 +442,15 @@ def channel_from_run(text: str, folder: Path) -> tuple[Channel, dict[str, float]
     return channel, extra
 
 
-def figures(channel: Channel, seed: int) -> dict[str, float]:
+def figures(channel: Channel, seed: int, line_difference: float) -> dict[str, float]:
+    """Figures of a sample at the corner's shared line difference."""
     code = channel.calibrate()
     noisy_code = channel.calibrate(np.random.default_rng(seed))
-    threshold = channel.threshold_e(code)
+    threshold = channel.threshold_e(code, line_difference)
     integral, differential = channel.transfer.nonlinearity()
     return {
         "threshold_e":          threshold,
-        "threshold_noisy_e":    channel.threshold_e(noisy_code),
+        "threshold_noisy_e":    channel.threshold_e(noisy_code, line_difference),
         "noise_hit_rate_hz":    noise_hit_rate(channel.enc_e, threshold, channel.peaking_time),
         "trim_code":            code,
         "trim_code_noisy":      noisy_code,
@@ -495,18 +496,21 @@ def main(argv=None) -> int:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
         corner = os.environ["SIGNOFF_CORNER"]
-        seed = int(os.environ.get("SIGNOFF_SEED", "0"))
+        process = os.environ["SIGNOFF_PROCESS"]
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     except KeyError as missing:
         print(f"model: {missing} is not set; run this through the sign-off bench", file=sys.stderr)
         return 2
 
     try:
+        lines = corner_lines(corner, process, vdd, temp)
         deck = folder / "model_blocks.sp"
         deck.write_text(block_deck(header, netlist, vdd))
         channel, extra = channel_from_run(run_ngspice(deck), folder)
         save_channel(channel, folder / "channel.json")
-        result = figures(channel, sample_seed(corner, seed)) | extra
+        result = figures(channel, sample_seed(corner, seed), lines.line_difference_v) | extra
     except (ModelError, TrimError, RecordError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

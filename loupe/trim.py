@@ -44,11 +44,6 @@ class Gains:
     charge_v_per_e: float
     line_v_per_v: float
 
-    @property
-    def threshold_volts(self) -> float:
-        """vt1 - vt2 that puts the threshold at TARGET_ELECTRONS."""
-        return TARGET_ELECTRONS * self.charge_v_per_e / self.line_v_per_v
-
 
 # --- ngspice output ---------------------------------------------------------
 

@@ -177,20 +177,34 @@ def channel(trip_level, search_noise=0.0):
     return Channel(TRANSFER, trip_level, 50e-6, 250e-9, 130.0, search_noise, 1.78)
 
 
+# The lines that set the nominal channel of these tests to 400 e-
+NOMINAL_LINES = 400 * 50e-6 / 1.78
+
+
 def test_noise_free_search_leaves_less_than_one_step():
     for trip in np.linspace(-0.04, 0.04, 17):
         sample = channel(trip)
         code = sample.calibrate()
         lsb_e = TRANSFER.lsb() / 50e-6
-        assert abs(sample.threshold_e(code) - 400) < 0.75 * lsb_e
+        assert abs(sample.threshold_e(code, NOMINAL_LINES) - 400) < 0.75 * lsb_e
         assert 0 < code < 127
 
 
 def test_threshold_sign_and_scale():
     sample = channel(float(TRANSFER.level(64)) - 1e-3)
     assert sample.margin(64, cal=False) == pytest.approx(1e-3)
-    assert sample.threshold_e(64) == pytest.approx(400 - 20.0)
+    assert sample.threshold_e(64, NOMINAL_LINES) == pytest.approx(400 - 20.0)
+    # (lines x line gain + trip - rest) / gain
+    assert sample.threshold_e(64, 10e-3) == pytest.approx((10e-3 * 1.78 - 1e-3) / 50e-6)
     assert sample.offset_e() == pytest.approx(20.0)
+
+
+def test_shared_lines_keep_the_gain_spread():
+    level = float(TRANSFER.level(64))
+    weak = Channel(TRANSFER, level, 40e-6, 250e-9, 130.0, 0.0, 1.78)
+    steep = Channel(TRANSFER, level, 50e-6, 250e-9, 130.0, 0.0, 2.0)
+    assert weak.threshold_e(64, NOMINAL_LINES) == pytest.approx(400 * 50 / 40)
+    assert steep.threshold_e(64, NOMINAL_LINES) == pytest.approx(400 * 2.0 / 1.78)
 
 
 def test_noisy_search_repeats_with_its_seed_and_spreads_without_it():

@@ -196,14 +196,9 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 # --- Figures -------------------------------------------------------------------
 
-def test_threshold_volts_for_400_electrons():
+def test_electrons_of_a_line_difference():
     gains = Gains(charge_v_per_e=40e-6, line_v_per_v=1.7)
-    assert gains.threshold_volts == pytest.approx(400 * 40e-6 / 1.7)
-
-
-def test_electrons_inverts_threshold_volts():
-    gains = Gains(charge_v_per_e=40e-6, line_v_per_v=1.7)
-    assert electrons(gains.threshold_volts, gains) == pytest.approx(400.0)
+    assert electrons(400 * 40e-6 / 1.7, gains) == pytest.approx(400.0)
     assert electrons(-2e-3, gains) == pytest.approx(-2e-3 * 1.7 / 40e-6)
 
 
