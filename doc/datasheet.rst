@@ -96,9 +96,15 @@ Supply                              1.8 V, 1.7 to 1.9 V
 Temperature                         0 to 70 C
 Sensor                              100 fF, 1 nA leakage with its shot noise
 Threshold lines                     0.8 V common level, vt1 - vt2 sets the threshold
+Input charge                        up to 4000 e- for one hit per photon
 Controller clock                    2 MHz
 Test charge injection               1.7 fF capacitor from a voltage step with a 1 ns edge
 ==================================  =========================================
+
+The input charge is specified up to 4000 e-, the end of the linearity range.
+A larger charge can give more than one hit for one photon, because after the
+undershoot the discriminator input can overshoot its baseline by more than
+the threshold.
 
 Every row is simulated at the three corners of the following table. The
 crossings of the ranges (fast devices at 1.7 V and 70 C, each device corner
@@ -145,6 +151,9 @@ its layout.
    * - P
      - ``make plots`` (pulse shapes, linearity, noise, trim transfer, seeds, s-curves)
      - dfed927
+   * - L
+     - ``make threshold-lines`` (trim search deck on the nominal channel at every corner, its own gains)
+     - deac009
 
 4.1 Front end
 -------------
@@ -173,8 +182,10 @@ stretch ENC of 110 e- is not met.
 The rows of the threshold, the calibration and the whole channel in run S are
 given in the following table. The dispersion is the rms over 20 mismatch
 seeds of the charge that fires the calibrated channel, found by bisection on
-pulses with the threshold lines at 400 e-, without noise. The model's rows
-come from the model bench on the same seeds.
+pulses without noise. Every seed of a corner sees the same vt1 - vt2, as the
+channels of an array do, set for 400 e- on the nominal channel (11.47, 10.01
+and 9.28 mV at tt, ss_cold and ff_hot, run L). The model's rows come from the
+model bench on the same seeds.
 
 ===========================================  ============  ======  =======  ======  ======  ==========
 Row                                          Limit         tt      ss_cold  ff_hot  Margin  Source
@@ -306,8 +317,11 @@ equations are the following.
   at least 5 of 8 samples of the rest level plus Gaussian noise (the rms at
   the discriminator input during cal) lie above the trip point. Without noise
   a bit is kept when the level lies above it.
-- Threshold: Q_th = 400 e- + (V_trip - V_rest(code)) / G, with G the charge
-  gain at the discriminator input.
+- Threshold: Q_th = (dV_t G_t + V_trip - V_rest(code)) / G, with dV_t the
+  corner's shared vt1 - vt2, G_t the gain from the lines to the discriminator
+  input and G the charge gain there. Every channel of a corner takes the same
+  dV_t, the nominal channel's setting for 400 e- (run L), so the spread of G
+  stays in the threshold.
 - Noise: ENC is the integrated output noise over G. The series, parallel and
   1/f terms are fitted to the input-referred density between 30 kHz and
   10 MHz and weighted by the CR-RC2 indices.

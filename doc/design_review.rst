@@ -362,3 +362,39 @@ The gain falls to 0.30 to 0.37 of its value, so the step of the trim in
 electrons grows by the inverse, the quantisation share of the dispersion
 grows from about 5 to about 17 e- rms, and the noise-hit rate at 400 e- rises
 tenfold. The pulse bench's gain row fails at every corner.
+
+7. Review of the signed-off channel
+===================================
+
+The signed-off channel was read again with its benches and model. Its cases
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R11
+     - Each sample took vt1 - vt2 from its own gains, so the gain spread left
+       the dispersion and the model.
+     - high
+     - Every sample and the model take the corner's one line difference, the
+       nominal channel's 400 e- setting.
+     - trim and model benches
+   * - S1
+     - An alterparam expression kept its first token, so disc_loop measured
+       both states 1 V from the trip point.
+     - medium
+     - Each state is a literal. The 60 deg row misses at tt and ff_hot and
+       is listed open.
+     - disc_loop bench
+   * - S2
+     - Above 4000 e- the input can overshoot its baseline by more than the
+       threshold after the undershoot, giving several hits.
+     - medium
+     - The input charge is specified up to 4000 e-.
+     - datasheet, section 3

@@ -2,7 +2,8 @@
 
 LOUPE is a self-calibrating photon-counting pixel channel for a medical X-ray imaging chip, on SKY130 at
 1.8 V (1.7 to 1.9 V, 0 to 70 C). It takes the charge of a hybrid-bonded sensor pixel and gives one hit
-pulse per photon above a global threshold. After reset, a small controller nulls the channel's own
+pulse per photon above a global threshold, for charges up to 4000 e-. A larger charge can give more than
+one hit for one photon. After reset, a small controller nulls the channel's own
 threshold offset with a 7-bit trim of two source followers, so a large array can share one global
 threshold pair (vt1, vt2).
 
