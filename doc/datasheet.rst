@@ -134,23 +134,23 @@ its layout.
      - Command
      - Commit
    * - S
-     - ``.ci/run`` on a clean clone with an empty HOME (``signoff run`` on both configurations, 29 minutes on 8 cores)
-     - dfed927
+     - ``.ci/run`` on a clean clone with an empty HOME (``signoff run`` on both configurations, 34 minutes on 8 cores)
+     - 39d51ad
    * - M
      - ``make model-records`` (model bench over 20 seeds a corner, s-curves, array)
-     - f193438
+     - c16af43
    * - R
      - ``make recalibration`` (20 seeds calibrated at the corner, measured 20 C away)
-     - 94cf501
+     - 491f7ea
    * - C
-     - ``make crossings`` (shortest bench of each block at the crossings of the ranges)
-     - 94cf501
+     - ``make crossings`` (shortest bench of each block at the crossings of the ranges, dispersion at ff_low_supply)
+     - 491f7ea
    * - F
      - model bench on a copy with the feedback capacitor fault, seeds 1 and 2
-     - f814fa5
+     - c16af43
    * - P
      - ``make plots`` (pulse shapes, linearity, noise, trim transfer, seeds, s-curves)
-     - dfed927
+     - 491f7ea
    * - L
      - ``make threshold-lines`` (trim search deck on the nominal channel at every corner, its own gains)
      - deac009
@@ -190,24 +190,26 @@ model bench on the same seeds.
 ===========================================  ============  ======  =======  ======  ======  ==========
 Row                                          Limit         tt      ss_cold  ff_hot  Margin  Source
 ===========================================  ============  ======  =======  ======  ======  ==========
-Dispersion after calibration (e- rms)        at most 25    5.7     6.7      8.7     16.3    schematic
+Dispersion after calibration (e- rms)        at most 25    9.0     7.7      12.8    12.2    schematic
 Offset before trim (e- rms)                  printed       101     116      127             schematic
-Model dispersion, noise-free (e- rms)        printed       5.1     5.8      7.9             model
-Model and transistors agree                  at most 1     0.18    0.30     0.28    0.70    model
-Model dispersion with noise (e- rms)         printed       6.4     10.4     9.2             model
-Model noise-hit rate at 400 e- (kHz)         printed       22.9    33.8     22.7            model
+Model dispersion, noise-free (e- rms)        printed       8.4     7.1      13.5            model
+Model and transistors agree                  at most 1     0.19    0.20     0.22    0.78    model
+Model dispersion with noise (e- rms)         printed       9.4     12.8     15.2            model
+Model noise-hit rate at 400 e- (kHz)         printed       23.2    33.3     24.9            model
 Whole channel, failed steps                  0             0       0        0               schematic
 Calibration time (cycles of 2 MHz)           at most 128   121     121      121     7       schematic
 Hits of a 600 e- pulse                       exactly 1     1       1        1               schematic
 Hits of a 150 e- pulse                       0             0       0        0               schematic
 ===========================================  ============  ======  =======  ======  ======  ==========
 
-The agreement is the difference of the model's and the transistors'
-noise-free dispersion over the larger of 25 % of the transistors' figure and
-3 e-. In the whole-channel run the controller (Icarus, through d_cosim)
-calibrates the transistor channel after reset, and the latched code is also
-checked against a slow reference search on a second copy of the channel in
-the same deck.
+The charge gain spreads by 1.4, 1.3 and 2.4 % rms over the seeds at tt,
+ss_cold and ff_hot (run S), which at 400 e- is about 6, 5 and 9 e- rms and
+adds in quadrature to the trim's residual. The agreement is the difference of
+the model's and the transistors' noise-free dispersion over the larger of 25 %
+of the transistors' figure and 3 e-. In the whole-channel run the controller
+(Icarus, through d_cosim) calibrates the transistor channel after reset, and
+the latched code is also checked against a slow reference search on a second
+copy of the channel in the same deck.
 
 4.3 Power, stability and start-up
 ---------------------------------
@@ -223,11 +225,19 @@ Static power, stretch (uW)                   at most 15    17.3                 
 CSA phase margin, normal (deg)               at least 60   85.1    86.6     74.4    14.4    schematic
 CSA phase margin, in reset (deg)             at least 60   79.3    72.9     81.7    12.9    schematic
 CSA phase margin, tracking (deg)             at least 60   108.0   91.7     97.2    31.7    schematic
-Discriminator loop phase margin (deg)        at least 60   78.0    180.0    76.2    16.2    schematic
+Discriminator loop phase margin (deg)        at least 60   59.2    78.8     55.9    -4.1    schematic
 Bias start-up after the supply ramp (us)     at most 10    0.06    0.21     0.00    9.79    schematic
 ===========================================  ============  ======  =======  ======  ======  ==========
 
 Power is specified at tt and 27 C. The stretch power of 15 uW is not met.
+
+The discriminator's follower loop is opened at its gate node in its two rest
+states, 17.6 mV below and above the trip point. Above it the loop gain stays
+below 0 dB at every frequency at these corners, so the state below the trip
+point sets the figure, with its unity crossing at 12.9 MHz at tt and 13.0 MHz
+at ff_hot. The 60 deg row is the project's own and is not met at tt and
+ff_hot. The loop is stable, and the whole channel calibrates and counts at
+every corner (section 4.2).
 
 4.4 Trim core
 -------------
@@ -288,9 +298,9 @@ zero.
 The trim follows the offset of the temperature at which it was found. The
 channel must be recalibrated through rst_n after a change of more than 20 C.
 After a change of 20 C towards mid-range the dispersion of twenty seeds
-calibrated at the corner was 7.0, 8.9 and 8.2 e- rms at tt, ss_cold and
-ff_hot (run R, schematic with the trim core extracted), against the limit of
-25 e-.
+calibrated at the corner was 10.1, 8.9 and 13.7 e- rms at tt, ss_cold and
+ff_hot (run R, schematic with the trim core extracted), with the lines kept
+at the corner's shared difference, against the limit of 25 e-.
 
 7. Model
 ========
@@ -333,39 +343,42 @@ equations are the following.
 The model's noise-free dispersion agrees with the transistors' at every corner
 (section 4.2). Seed by seed in run S, its trim code equals the search's on
 transistors in 56 of the 60 seeds and differs by one code in the other four,
-each with the margin of the last bit within a few electrons of zero. The
-model's threshold sits 27.7, 30.6 and 31.5 e- below the transistors' on
-average at tt, ss_cold and ff_hot, because it takes the static trip point
-while a pulse of 250 to 300 ns needs overdrive to fire the discriminator. That
-offset is common to every channel and is taken up by the global threshold. The
-fitted noise terms give 106 to 119 e- at tt (series 43 to 50, parallel 96 to
-109, no 1/f term), below the integrated ENC of 129 to 140 e-, because the
-channel's weighting is not an ideal CR-RC2 and the CSA's low-frequency noise
-lies below the fitting band. The offset budget of the model gives 122, 140 and
-152 e- at tt, ss_cold and ff_hot against 101, 116 and 127 e- over the seeds
-(run M).
+and its charge gain follows the transistors' (correlation 0.999 or more over
+the seeds of each corner). The model's threshold sits 28.4, 31.8 and 33.7 e-
+below the transistors' on average at tt, ss_cold and ff_hot, because it takes
+the static trip point while a pulse of 250 to 300 ns needs overdrive to fire
+the discriminator. That offset is common to every channel and is taken up by
+the global threshold. The fitted noise terms give 106 to 119 e- at tt (series
+43 to 50, parallel 96 to 109, no 1/f term), below the integrated ENC of 129 to
+140 e-, because the channel's weighting is not an ideal CR-RC2 and the CSA's
+low-frequency noise lies below the fitting band. The offset budget of the
+model gives 122, 140 and 152 e- at tt, ss_cold and ff_hot against 101, 116 and
+127 e- over the seeds (run M).
 
 The long records of run M (Model records, sections 1 and 2) are summarised in
 the following table, and every figure in it comes from the model. The s-curves
 scan each seed, calibrated with noise, in charge at thresholds of 300, 400 and
-500 e-. The array draws 10,000 channels from the spread of the 20 seeds and
-sets them to 400 e-.
+500 e-, with the corner's shared lines scaled for each threshold. The array
+draws 10,000 channels from the spread of the 20 seeds and gives them all the
+lines that set the nominal channel to 400 e-.
 
 =========  ===================  ===========  ==============  ==============  ==================
 Corner     S-curve width (e-)   Array (e-)   Array, noisy    Rate (kHz)      Array rate (MHz)
 =========  ===================  ===========  ==============  ==============  ==================
-tt         134.8                5.08         6.08            24.4            244
-ss_cold    142.4                5.45         7.16            36.3            363
-ff_hot     130.5                7.01         9.07            26.1            261
+tt         134.4                7.62         8.24            24.6            246
+ss_cold    142.0                7.83         9.11            35.9            359
+ff_hot     129.7                11.81        13.16           27.5            275
 =========  ===================  ===========  ==============  ==============  ==================
 
 The s-curve width equals the ENC, as it must with Gaussian noise at the
 peak, and no channel of the array ends at either end of the trim range. At a
-400 e- threshold, about three times the ENC, each channel sees about 25 kHz of
-noise hits, a rate that falls steeply as the threshold is raised. The
+400 e- threshold, about three times the ENC, each channel sees 25 to 36 kHz
+of noise hits, a rate that falls steeply as the threshold is raised. The
 feedback capacitor fault (run F, section 6 of the design review) drops the
-gain to 0.30 to 0.37 of its value, grows the trim step from about 17 to about
-58 e- at tt, the ENC from 137 to 192 e- and the noise-hit rate tenfold.
+gain to 0.30 to 0.36 of its value and grows the trim step from about 18 to
+about 61 e- and the ENC from 133 to 190 e- at tt. At the corner's shared
+lines its threshold rises to about 1300 e- at tt, so photons below that
+charge are lost.
 
 
 8. Controller layout
@@ -387,21 +400,30 @@ The crossings of the ranges were run outside CI, each block's shortest bench
 at each crossing (run C, schematic with the trim core extracted). Their main
 figures are given in the following table.
 
-=================  ======  ======  ============  =========  =======  ========  =============
-Crossing           Supply  Temp.   Peaking (ns)  Gain       ENC      Power     Worst CSA PM
-=================  ======  ======  ============  =========  =======  ========  =============
-ss, R C high       1.7 V   0 C     290.4         44.8       138.8    15.8 uW   72.9 deg
-ff, R C low        1.7 V   70 C    276.8         50.1       132.2    16.3 uW   82.2 deg
-ss, R C low        1.7 V   0 C     265.7         58.8       119.0    20.4 uW   73.9 deg
-ff, R C high       1.9 V   70 C    199.4         32.5       135.5    18.9 uW   78.6 deg
-=================  ======  ======  ============  =========  =======  ========  =============
+=================  ======  ======  ============  =========  =======  ========  =============  ==============
+Crossing           Supply  Temp.   Peaking (ns)  Gain       ENC      Power     Worst CSA PM   Disc. loop PM
+=================  ======  ======  ============  =========  =======  ========  =============  ==============
+ss, R C high       1.7 V   0 C     290.4         44.8       138.8    15.8 uW   72.9 deg       78.8 deg
+ff, R C low        1.7 V   70 C    276.8         50.1       132.2    16.3 uW   82.2 deg       56.0 deg
+ss, R C low        1.7 V   0 C     265.7         58.8       119.0    20.4 uW   73.9 deg       99.1 deg
+ff, R C high       1.9 V   70 C    199.4         32.5       135.5    18.9 uW   78.6 deg       55.8 deg
+=================  ======  ======  ============  =========  =======  ========  =============  ==============
 
-The gain is in uV/e- and the ENC in e- rms. Every row is met at every
-crossing but the peaking time with fast devices at 1.9 V, 70 C and high R and
-C, which is 0.6 ns short of 200 ns. The CSA rise follows C_L / Cf, and C_L is
-gate oxide while Cf is MIM, so a high MIM shortens the rise where every other
-time constant is short already. The trim core stays monotonic at every
-crossing, with steps of 0.79 to 1.18 mV.
+The gain is in uV/e- and the ENC in e- rms. Every row of the specification is
+met at every crossing but the peaking time with fast devices at 1.9 V, 70 C
+and high R and C, which is 0.6 ns short of 200 ns. The discriminator loop
+misses the project's own 60 deg with fast devices, as at ff_hot (section 4.3).
+The CSA rise follows C_L / Cf, and C_L is gate oxide while Cf is MIM, so a
+high MIM shortens the rise where every other time constant is short already.
+The trim core stays monotonic at every crossing, with steps of 0.79 to 1.18
+mV.
+
+The dispersion after calibration was also run over the 20 seeds with fast
+devices at 1.7 V and 70 C and low R and C, with that crossing's own shared
+line difference (11.55 mV, run L). It is 24.4 e- rms against the limit of
+25 e-, because the charge gain spreads by 4.6 % rms over the seeds there, and
+the threshold follows it (correlation -0.96). The offset before trim is
+103 e- rms.
 
 10. Plots
 =========
@@ -451,6 +473,10 @@ The following are not met, each with its reason.
 - ENC stretch of 110 e-: the channel gives 129 to 139 e-, most of it the
   shot noise of the CSA's leakage mirror, which takes the sensor's 1 nA.
 - Power stretch of 15 uW: the channel takes 17.3 uW at tt.
+- Discriminator loop phase margin of 60 deg, the project's own row: 59.2 deg
+  at tt and 55.9 deg at ff_hot, 17.6 mV below the trip point (section 4.3).
+  The loop is stable and the channel works at every corner, and no change to
+  the circuit has been made.
 - Peaking time at the crossing of fast devices, 1.9 V, 70 C and high R and C:
   199.4 ns against 200 ns (section 9).
 - Peaking time over the mismatch seeds: 240 to 356 ns at tt, 262 to 380 ns at
@@ -460,6 +486,8 @@ The following are not met, each with its reason.
   channel. A reference shared by a column of channels would remove the
   spread and is a change of the plan that is not made here.
 
-Both sign-off configurations end SIGNOFF PASS, so no row keeps
-``signoff run --release`` from passing. The items above are on the open list
-(signoff/pending) or are stretch rows, which are printed and gate nothing.
+The trim core's configuration ends SIGNOFF PASS and the channel's ends
+SIGNOFF OPEN, because the discriminator loop's row is on the open list
+(signoff/pending), where it keeps ``signoff run --release`` from passing.
+Every row of the specification is met. The other items above are on the open
+list or are stretch rows, which are printed and gate nothing.

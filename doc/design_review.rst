@@ -347,21 +347,25 @@ gives what each one changes and the row that must miss under it.
 The feedback capacitor fault moves the model's figures. The model bench was
 run on a copy with the patch applied, at seeds 1 and 2 of each corner
 (``signoff sim signoff/loupe.toml model --samples 2``, schematic with the trim
-core extracted, commit f814fa5), and its figures are set beside those of the
-same seeds without the fault in the following table.
+core extracted, commit c16af43), and the mean of its figures over the two
+seeds is set beside that of the same seeds without the fault (run S of the
+datasheet, commit 39d51ad) in the following table. The threshold is the one
+at the corner's shared line difference.
 
-=========  ==================  ==================  ==================  ====================
-corner     gain (uV/e-)        trim step (e-)      ENC (e-)            noise-hit rate (kHz)
-=========  ==================  ==================  ==================  ====================
-tt         51.3 to 15.4        17.3 to 57.8        137 to 192          24 to 252
-ss_cold    44.8 to 13.9        18.3 to 59.0        148 to 208          49 to 403
-ff_hot     40.1 to 14.8        24.6 to 66.7        128 to 172          18 to 198
-=========  ==================  ==================  ==================  ====================
+=========  ============  ==============  ===========  ================
+corner     gain (uV/e-)  trim step (e-)  ENC (e-)     threshold (e-)
+=========  ============  ==============  ===========  ================
+tt         51.4 to 15.5  18.4 to 61.2    133 to 190   395 to 1313
+ss_cold    44.9 to 14.1  19.5 to 61.9    141 to 203   392 to 1246
+ff_hot     40.7 to 14.8  25.6 to 70.5    127 to 176   397 to 1093
+=========  ============  ==============  ===========  ================
 
-The gain falls to 0.30 to 0.37 of its value, so the step of the trim in
-electrons grows by the inverse, the quantisation share of the dispersion
-grows from about 5 to about 17 e- rms, and the noise-hit rate at 400 e- rises
-tenfold. The pulse bench's gain row fails at every corner.
+The gain falls to 0.30 to 0.36 of its value, so the step of the trim in
+electrons grows by the inverse, and the lines that set the nominal channel to
+400 e- put the faulty channel's threshold near 1100 to 1300 e-. Photons below
+that charge are lost, and the model's noise-hit rate at that threshold falls
+from 18 to 49 kHz to below 0.03 Hz. The pulse bench's gain row fails at every
+corner.
 
 7. Review of the signed-off channel
 ===================================

@@ -30,11 +30,14 @@ change, and the model's s-curves and 10,000-channel array.
 
 ## Results
 
-The table gives the figures of the whole sign-off run at commit dfed927 (`signoff run` on
+The table gives the figures of the whole sign-off run at commit 39d51ad (`signoff run` on
 `signoff/loupe.toml` and `signoff/loupe_trim.toml`, run by `.ci/run` on a clean clone with an empty
-HOME, in 29 minutes on 8 cores; a second run of the same sources at 853a58e took 33 minutes). They come from the schematic with junction areas and estimated
-wire loads, with the trim core extracted from its layout, except the model's rows, which come from the
-Python model fed by block simulations of the same seeds. The limits are the specification's.
+HOME, in 34 minutes on 8 cores). They come from the schematic with junction areas and estimated wire
+loads, with the trim core extracted from its layout, except the model's rows, which come from the
+Python model fed by block simulations of the same seeds. The limits are the specification's, but for
+the discriminator loop's, which is the project's own. Every seed of a corner sees one vt1 - vt2, the
+nominal channel's 400 e- setting at that corner (`benches/threshold_lines.toml`, from
+`make threshold-lines`), as the channels of an array do.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -42,39 +45,46 @@ Python model fed by block simulations of the same seeds. The limits are the spec
 | Peaking time, 2000 e- | 200 to 300 ns | 279.7 | 290.4 | 207.4 | met |
 | Charge gain at the discriminator input | at least 30 uV/e- | 51.1 | 44.8 | 40.2 | met |
 | Nonlinearity up to 4000 e- | at most 3 % | 0.62 | 0.53 | 1.30 | met |
-| Dispersion after calibration, 20 seeds, e- rms | at most 25 e- | 5.7 | 6.7 | 8.7 | met |
-| Model: dispersion after calibration, noise-free | printed | 5.1 | 5.8 | 7.9 | model |
-| Model agrees with transistors (goal) | at most 1 | 0.18 | 0.30 | 0.28 | met |
-| Model: dispersion with noise | printed | 6.4 | 10.4 | 9.2 | model |
-| Model: noise-hit rate at 400 e-, kHz | printed | 22.9 | 33.8 | 22.7 | model |
+| Dispersion after calibration, 20 seeds, e- rms | at most 25 e- | 9.0 | 7.7 | 12.8 | met |
+| Model: dispersion after calibration, noise-free | printed | 8.4 | 7.1 | 13.5 | model |
+| Model agrees with transistors (goal) | at most 1 | 0.19 | 0.20 | 0.22 | met |
+| Model: dispersion with noise | printed | 9.4 | 12.8 | 15.2 | model |
+| Model: noise-hit rate at 400 e-, kHz | printed | 23.2 | 33.3 | 24.9 | model |
 | Offset before trim, 20 seeds, e- rms | printed | 101 | 116 | 127 | printed |
 | Whole channel with controller, failed steps | 0 | 0 | 0 | 0 | met |
 | Calibration time | at most 128 cycles | 121 | 121 | 121 | met |
 | Hits for 600 e- / 150 e- above 400 e- | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | met |
 | Static power | at most 25 uW (stretch 15) | 17.3 |  |  | met (stretch not met) |
 | CSA phase margin: normal, in reset, tracking | at least 60 deg | 85 / 79 / 108 | 87 / 73 / 92 | 74 / 82 / 97 | met |
-| Discriminator loop phase margin | at least 60 deg | 78 | 180 | 76 | met |
+| Discriminator loop phase margin, below the trip point | at least 60 deg | 59.2 | 78.8 | 55.9 | not met (open) |
 | Bias start-up | at most 10 us | 0.06 | 0.21 | 0.00 | met |
 | Trim core: backward steps of 128 codes (extracted) | 0 | 0 | 0 | 0 | met, DRC and LVS clean |
 | Controller bench, failures and unknown outputs | 0 | 0 / 0 |  |  | met (Icarus) |
 | Controller flow: setup / hold slack, route violations | at least 0 ns, 0 | 397.0 / 0.197 ns, 0 |  |  | met (OpenROAD) |
 
-Both sign-offs end `SIGNOFF PASS`, and the four planted faults are caught: the bias start-up pull-up
-with its gate on vdd (start-up row), the CSA feedback capacitor drawn at twice its side (gain row; it
-also drops the model's gain to about 0.3 of its value and raises its noise-hit rate tenfold), the trim core's switch
-gates swapped in the layout (monotonicity row) and the controller keeping a trial bit on a 4-4 tie
-(controller bench). No row of the specification is open, so none keeps `signoff run --release` from
-passing; the release run itself was not made. The stretch rows for ENC (110 e-) and power (15 uW)
-are not met. The channel must be recalibrated through rst_n after a temperature change of more than
-20 C; after a 20 C change the dispersion is 7.0, 8.9 and 8.2 e- rms at tt, ss_cold and ff_hot
-(`make recalibration` at commit 94cf501).
+`signoff/loupe_trim.toml` ends `SIGNOFF PASS` and `signoff/loupe.toml` ends `SIGNOFF OPEN`, because the
+discriminator loop's margin row misses and is on the open list. The four planted faults are caught: the
+bias start-up pull-up with its gate on vdd (start-up row), the CSA feedback capacitor drawn at twice
+its side (gain row; on seeds 1 and 2 it drops the model's gain to about 0.3 of its value, so the shared
+lines put its threshold near 1300 e- at tt, model bench on a copy with the fault at commit c16af43),
+the trim core's switch gates swapped in the layout (monotonicity row) and the controller keeping a
+trial bit on a 4-4 tie (controller bench). Every row of the specification is met, but the open row
+keeps `signoff run --release` from passing; the release run was not made. The stretch rows for ENC (110
+e-) and power (15 uW) are not met. The channel must be recalibrated through rst_n after a temperature
+change of more than 20 C; after a 20 C change the dispersion is 10.1, 8.9 and 13.7 e- rms at tt,
+ss_cold and ff_hot (`make recalibration` at commit 491f7ea).
 
-Two items stay on the open list, `signoff/pending`, which CI prints. Of the crossings of the ranges
-that `make crossings` ran outside CI, one misses a row: the peaking time is 199.4 ns with fast devices
-at 1.9 V and 70 C and high R and C, where the oxide load of the CSA against its MIM feedback capacitor
-shortens the rise. And over the mismatch seeds the peaking time spans 240 to 356 ns at tt, because the
-channel's own bias reference spreads every branch current by 14.9 % rms and the weak-inversion time
-constants follow it; the peaking row holds the nominal channel.
+Three items stay on the open list, `signoff/pending`, which CI prints. The discriminator's follower
+loop, opened 17.6 mV below its trip point, has 59.2 deg of phase margin at tt and 55.9 deg at ff_hot
+(55.8 and 56.0 deg at the crossings with fast devices) against the project's own 60 deg row; it is
+stable, and the whole channel calibrates and counts at every corner. Of the crossings of the ranges
+that `make crossings` ran outside CI at commit 491f7ea, one misses a row of the specification: the
+peaking time is 199.4 ns with fast devices at 1.9 V and 70 C and high R and C, where the oxide load of
+the CSA against its MIM feedback capacitor shortens the rise. At fast devices, 1.7 V and 70 C with low
+R and C, where the charge gain spreads by 4.6 % rms over the seeds, the dispersion is 24.4 e- rms
+against the limit of 25 e- (same run). And over the mismatch seeds the peaking time spans 240 to 356 ns
+at tt, because the channel's own bias reference spreads every branch current by 14.9 % rms and the
+weak-inversion time constants follow it; the peaking row holds the nominal channel.
 
 ## Sign-off
 
