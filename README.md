@@ -108,4 +108,6 @@ Two commands do the set-up and run:
 `make signoff` runs both sign-offs, as CI does in `.ci/run`. `make ctrl-flow` runs the controller's
 OpenROAD flow alone. `make crossings`, `make recalibration` and `make model-records` run the longer
 records outside CI and write them into `doc/`, and `make plots` makes the datasheet's plots in
-`doc/plots/`.
+`doc/plots/`. `make threshold-lines` writes `benches/threshold_lines.toml`, each corner's shared
+vt1 - vt2 for 400 e- from the nominal channel, which the trim search and the model read; it must be
+run again after a change to the channel or its corners.
