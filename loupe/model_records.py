@@ -76,9 +76,10 @@ def scurves(samples: dict[int, Channel], lines: CornerLines, rows_out: list, gen
     for seed, channel in sorted(samples.items()):
         code = channel.calibrate(generator)
         for target in SCURVE_THRESHOLDS:
-            centre = channel.threshold_e(code, lines.for_target(target))
+            line_difference = lines.for_target(target)
+            centre = channel.threshold_e(code, line_difference)
             charges = np.linspace(centre - 4 * channel.enc_e, centre + 4 * channel.enc_e, SCURVE_STEPS)
-            fractions = hit_fractions(channel, code, lines.for_target(target), charges, generator)
+            fractions = hit_fractions(channel, code, line_difference, charges, generator)
             fit = fit_scurve(charges, fractions * SCURVE_TRIALS, SCURVE_TRIALS)
             results.append(ScurveRow(corner, seed, target, code, centre, fit.threshold, fit.width, channel.enc_e))
             rows_out.extend((corner, seed, target, charge, fraction) for charge, fraction in zip(charges, fractions))

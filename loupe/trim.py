@@ -110,19 +110,19 @@ def read_lines(path: Path = LINES_FILE) -> dict[str, CornerLines]:
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TrimError(f"{path}: not a threshold lines file ({error})") from error
     lines = {}
-    for corner, entry in data.items():
+    for corner, table in data.items():
         try:
-            if not isinstance(entry, dict):
+            if not isinstance(table, dict):
                 raise TypeError(f"{corner} is not a table")
-            lines[corner] = CornerLines(corner=corner, **entry)
-            numbers = [lines[corner].vdd, lines[corner].temp, lines[corner].line_difference_v,
-                       lines[corner].target_e, lines[corner].charge_gain_uv_per_e, lines[corner].line_gain]
+            entry = CornerLines(corner=corner, **table)
+            numbers = [value for name, value in asdict(entry).items() if name not in ("corner", "process")]
             if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
                 raise TypeError("a value is not a finite number")
         except TypeError as error:
             raise TrimError(f"{path}: corner {corner} is incomplete or garbled ({error})") from error
-        if lines[corner].line_difference_v <= 0 or lines[corner].target_e <= 0:
+        if entry.line_difference_v <= 0 or entry.target_e <= 0:
             raise TrimError(f"{path}: corner {corner} needs a positive line difference and target")
+        lines[corner] = entry
     if not lines:
         raise TrimError(f"{path}: holds no corner")
     return lines
